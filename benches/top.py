@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Whole-circuit bench"""
+
+import subprocess
+import sys
+
+import numpy
+
+from ledtrim import decks, filter, measure, spice
+from ledtrim.measure import MeasureError
+
+PERIOD = 200e-9
+STEP = 2e-9
+CURRENT = 25e-6
+RELEASE = 250e-9
+LIMIT = 40e-6
+LOCKED_SKIP = 2
+LOCKED_CYCLES = 10
+CLOSE = 0.120
+NEAR = 0.005
+WINDOW = 0.050
+LOGIC = decks.ROOT / "build" / "rtl" / "ledtrim_cal_cosim.vvp"
+STIMULUS = "top_stimulus"
+
+RECORDED = ["v(REF)", "v(done)", "v(mark0)", "v(mark1)", "v(VCTRL)", "v(xana.xlf.vc1)", "i(vdd)",
+            "v(TRIM0)", "v(TRIM1)", "v(TRIM2)", "v(TRIM3)"]
+
+
+def compile_stimulus(folder):
+    """Compile the divider stimulus for d_cosim into the run folder."""
+    source = decks.ROOT / "benches" / "top_stimulus.sv"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / STIMULUS), str(source)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"top_stimulus.sv did not compile: {done.stderr.strip()}")
+
+
+def circuit(corner, c1, c2):
+    """ledtrim_analog with ledtrim_cal through d_cosim, REF and DIV through kit clock buffers."""
+    vdd = corner.vdd
+    half = vdd / 2
+    settled = f"({c1:.6e}*v(xana.xlf.vc1) + {c2:.6e}*v(VCTRL)) / {c1 + c2:.6e}"
+    lines = [
+        decks.supplies(),
+        f".include {decks.CORE}",
+        f".include {decks.ANALOG}",
+        "vbench VBENCH 0 {vdd}",
+        "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
+        "",
+        "* VCO varactor load",
+        "xvaractor VCTRL 0 0 sky130_fd_pr__cap_var_lvt w=10 l=1 vm=4",
+        "",
+        "* REF through a real source and a kit clock buffer",
+        f"vref_pwl ref_pwl 0 pulse(0 {vdd} {PERIOD / 2:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        "rref_source ref_pwl ref_drive 50",
+        f"xclock_ref ref_drive 0 0 VBENCH VBENCH REF {decks.CLOCK_BUFFER}",
+        "",
+        "* DIV from the stimulus, through the same kind of buffer",
+        "rdiv_source div_bridge div_drive 50",
+        f"xclock_div div_drive 0 0 VBENCH VBENCH DIV {decks.CLOCK_BUFFER}",
+        "",
+        "* reset release and comparator sense",
+        f"vrstn rstn 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
+        f"aclose [close_sense] [close_d] threshold",
+        f"anear [near_sense] [near_d] threshold",
+        f"bclose close_sense 0 v = {settled} - {half - CLOSE:.6f}",
+        f"bnear near_sense 0 v = {settled} - {half - NEAR:.6f}",
+        ".model threshold adc_bridge(in_low=0 in_high=0 rise_delay=50p fall_delay=50p)",
+        "",
+        "* calibration logic",
+        "alogic_in [CMP rstn REF] [cmp_d rstn_d ref_d] logic_in",
+        f".model logic_in adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=50p fall_delay=50p)",
+        "alogic [cmp_d rstn_d ref_d] [done_d trim3_d trim2_d trim1_d trim0_d pfd_en_d strobe_d pump_d pre_d cal_d] logic",
+        f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC}\"] delay=100p)",
+        "alogic_out [done_d trim3_d trim2_d trim1_d trim0_d pfd_en_d strobe_d pump_d pre_d cal_d]"
+        " [done trim3_a trim2_a trim1_a trim0_a pfd_en_a strobe_a pump_a pre_a cal_a] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4f} t_rise=100p t_fall=100p input_load=1e-15)",
+        "rdone done 0 1meg",
+    ]
+    for pin in ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "PFD_EN", "STROBE", "PUMP", "PRE", "CAL"):
+        lines.append(f"xbuffer_{pin.lower()} {pin.lower()}_a 0 0 VDD VDD {pin} {decks.BUFFER}")
+    lines += [
+        "",
+        "* divider stimulus",
+        "astim [near_d close_d done_d ref_d] [finished_d mark1_d mark0_d div_d] stimulus",
+        f".model stimulus d_cosim(simulation=\"ivlng\" sim_args=[\"{STIMULUS}\"] delay=100p)",
+        "astim_out [finished_d mark1_d mark0_d div_d] [finished mark1 mark0 div_bridge] logic_out",
+        "rfinished finished 0 1meg",
+        "rmark1 mark1 0 1meg",
+        "rmark0 mark0 0 1meg",
+        "",
+        "* loop filter starts empty, calibration capacitors at VDD/2",
+        f".ic v(VCTRL)=0 v(xana.xlf.vc1)=0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def first_time(time, value, level, rising=True, after=None):
+    return measure.crossing(time, value, level, rising, after)
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+    spice.log(f"top bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    if not LOGIC.exists():
+        raise MeasureError(f"{LOGIC} is missing; run make rtl first")
+
+    # Measure the loop-filter capacitors and check the charge read-back
+    c1, c2 = filter.capacitances(corner, folder)
+    readback = filter.readback_error_pct(corner, folder, c1, c2)
+    spice.log(f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, read-back error {readback:.3f} %")
+
+    # Find the best code by DC search
+    best, mismatches = decks.best_code(corner, folder)
+    spice.log(f"best code {best} ({mismatches[best]:.3f} uA)")
+
+    # Run calibration, bring-up, the 2 ns cycles and the locked cycles
+    compile_stimulus(folder)
+    control = "\n".join([
+        ".control",
+        "save " + " ".join(RECORDED),
+        "stop when v(finished) > " + f"{corner.vdd / 2:.4f}",
+        f"tran 20p {LIMIT:.6e} 0 1n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata top.txt " + " ".join(RECORDED),
+        ".endc",
+        ".end",
+    ])
+    deck = "* whole-circuit bench\n" + corner.preamble() + circuit(corner, c1, c2) + control + "\n"
+    spice.run(folder, "top", deck)
+    table = measure.read_table(folder / "top.txt", ["time"] + RECORDED)
+    time = table["time"]
+    half = corner.vdd / 2
+
+    # Count calibration cycles
+    done_at = first_time(time, table["v(done)"], half)
+    ref_edges = []
+    after = RELEASE
+    while True:
+        try:
+            edge = first_time(time, table["v(REF)"], half, True, after)
+        except MeasureError:
+            break
+        if edge > done_at:
+            break
+        ref_edges.append(edge)
+        after = edge + PERIOD / 4
+    cycles = len(ref_edges)
+
+    # Read the calibrated code
+    code = sum((1 << bit) for bit in range(4) if table[f"v(TRIM{bit})"][-1] > half)
+
+    # Find the measurement windows from the marks
+    mark = (table["v(mark0)"] > half).astype(int) + 2 * (table["v(mark1)"] > half).astype(int)
+    starts = {}
+    for value in (1, 2, 3):
+        hits = numpy.nonzero(mark == value)[0]
+        if hits.size == 0:
+            raise MeasureError(f"the stimulus never reached mark {value}; the run ended at {time[-1] * 1e6:.2f} us")
+        starts[value] = float(time[hits[0]])
+
+    def charge(at):
+        return measure.filter_charge(measure.sample(time, table["v(xana.xlf.vc1)"], at),
+                                     measure.sample(time, table["v(VCTRL)"], at), c1, c2)
+
+    begin = starts[1] + PERIOD / 2
+    vctrl_begin = measure.sample(time, table["v(VCTRL)"], begin)
+    if abs(vctrl_begin - half) > WINDOW:
+        raise MeasureError(f"VCTRL is {vctrl_begin:.4f} V when the 2 ns cycles start, more than {WINDOW * 1e3:.0f} mV from VDD/2")
+    leading = (charge(starts[2] + PERIOD / 2) - charge(begin)) / 8
+    lagging = (charge(starts[3] + PERIOD / 2) - charge(starts[2] + PERIOD / 2)) / 8
+    error = measure.function_error_pct(leading, lagging, STEP, CURRENT)
+
+    # Average supply power over the locked cycles
+    locked_from = starts[3] + PERIOD / 2 + LOCKED_SKIP * PERIOD
+    locked_to = locked_from + LOCKED_CYCLES * PERIOD
+    power = -corner.vdd * measure.average(time, table["i(vdd)"], locked_from, locked_to)
+
+    # Sweep the core at the calibrated code
+    window = calibrated_window(corner, folder, code)
+
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"filter_readback_error_pct = {readback:.4f}")
+    print(f"best_code = {best}")
+    print(f"calibrated_code = {code}")
+    print(f"code_error_lsb = {abs(code - best)}")
+    print(f"cal_cycles = {cycles}")
+    print(f"vctrl_at_measure_v = {vctrl_begin:.4f}")
+    print(f"charge_leading_fc = {leading * 1e15:.4f}")
+    print(f"charge_lagging_fc = {lagging * 1e15:.4f}")
+    print(f"charge_error_pct = {error:.4f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"calibrated_window_ua = {window:.4f}")
+
+
+def calibrated_window(corner, folder, code):
+    """Worst |I_UP - I_DN| over the VCTRL window at a given code, both switches on."""
+    lines = [".control", "save i(vhold)"]
+    for pin, level in decks.code_levels(code, corner.vdd).items():
+        lines.append(f"alter v{pin.lower()} dc = {level}")
+    lines += [f"dc vhold 0.4 {corner.vdd - 0.4 + 1e-6:.6f} 0.02", "let worst = vecmax(abs(i(vhold))) * 1e6",
+              "let points = length(i(vhold))", "echo \"window_ua = $&worst\"", "echo \"window_points = $&points\"", ".endc", ".end"]
+    deck = "* core window at the calibrated code\n" + corner.preamble() + decks.core_at_mid() + "\n".join(lines) + "\n"
+    found, _ = spice.run(folder, "calibrated_window", deck)
+    expected = int(round((corner.vdd - 0.8) / 0.02)) + 1
+    if found.get("window_points") != expected or "window_ua" not in found:
+        raise MeasureError(f"window sweep gave {found.get('window_points')} points, not {expected}")
+    return found["window_ua"]
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"top bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Ledtrim measurements and bench drivers"""

@@ -1,0 +1,61 @@
+"""Deck fragments shared by the command benches"""
+
+import pathlib
+
+from ledtrim import measure, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "ledtrim_core.spice"
+ANALOG = ROOT / "spice" / "ledtrim_analog.spice"
+TRIM = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
+BUFFER = "sky130_fd_sc_hd__buf_2"
+CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_2"
+
+
+def supplies():
+    """Supply, and IREF from a 10 uA source with a real source impedance."""
+    return ("vdd VDD 0 {vdd}\n"
+            "iref VDD iref_source dc 10u\n"
+            "rsource VDD iref_source 100meg\n"
+            "csource iref_source 0 1p\n"
+            "rwire iref_source IREF 100\n")
+
+
+def buffered(name, node, level):
+    """A static logic level reaching a macro pin through a kit buffer."""
+    return (f"v{name} {name}_drive 0 dc {level}\n"
+            f"xbuffer_{name} {name}_drive 0 0 VDD VDD {node} {BUFFER}\n")
+
+
+def code_levels(code, vdd="{vdd}"):
+    """Logic levels of TRIM3..TRIM0 for a code."""
+    return {pin: (vdd if code >> bit & 1 else "0") for bit, pin in enumerate(TRIM)}
+
+
+def core_at_mid(cal=0):
+    """ledtrim_core with UP and DN held on and OUT held at VDD/2, TRIM on buffered sources."""
+    lines = [supplies(), f".include {CORE}\n"]
+    lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
+    lines.append(buffered("upb", "UPB", "0") + buffered("up", "UP", "{vdd}"))
+    lines.append(buffered("dn", "DN", "{vdd}") + buffered("dnb", "DNB", "0"))
+    lines.append(buffered("cal", "CAL", "{vdd}" if cal else "0"))
+    lines += [buffered(pin.lower(), pin, "0") for pin in TRIM]
+    lines.append("vhold OUT 0 dc {vdd/2}\n")
+    return "".join(lines)
+
+
+def best_code(corner, folder):
+    """Best trim code at VDD/2 by a DC search over all sixteen codes."""
+    control = [".control", "save i(vhold)"]
+    for code in range(16):
+        for bit, pin in enumerate(TRIM):
+            control.append(f"alter v{pin.lower()} dc = {corner.vdd if code >> bit & 1 else 0}")
+        control += ["op", f"let mismatch = i(vhold) * 1e6", f"echo \"code{code}_ua = $&mismatch\""]
+    control += [".endc", ".end"]
+    deck = "* trim code search at VDD/2\n" + corner.preamble() + core_at_mid() + "\n".join(control) + "\n"
+    found, _ = spice.run(folder, "code_search", deck)
+    missing = [code for code in range(16) if f"code{code}_ua" not in found]
+    if missing:
+        raise measure.MeasureError(f"code search printed no mismatch for codes {missing}")
+    mismatches = [found[f"code{code}_ua"] for code in range(16)]
+    return measure.best_code(mismatches), mismatches
