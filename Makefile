@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test signoff clean
+.PHONY: all setup netlists test signoff phase-halved clean
 
 all: netlists rtl
 
@@ -34,3 +34,7 @@ signoff: setup all
 
 clean:
 	rm -rf build spec
+
+# Rerun the phase bench at tt with steps of 1 ps near the edges
+phase-halved: setup all
+	signoff sim signoff/ledtrim.toml phase --corner tt -D grid_step_ps=1 --out build/signoff/phase_halved

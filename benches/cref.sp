@@ -63,4 +63,5 @@ xcmp_ref_below_2 0 vref_below 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16
 .meas tran below_strobe_mv find par('(v(vcal_below) - v(vref_below)) * 1e3') at=1100n
 .meas tran vcal_minus_vref_mv param='abs(above_mv) > abs(below_mv) ? above_mv : below_mv'
 .meas tran vcal_minus_vref_strobe_mv param='abs(above_strobe_mv) > abs(below_strobe_mv) ? above_strobe_mv : below_strobe_mv'
+.meas tran cref_error_mv param='max(abs(vcal_minus_vref_mv), abs(vcal_minus_vref_strobe_mv))'
 .end

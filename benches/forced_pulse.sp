@@ -95,7 +95,9 @@ let ccal_pf = ccal * 1e12
 echo "ccal_pf = $&ccal_pf"
 echo "pulsed_mismatch_ua = $&pulsed"
 if failures = 0
+  let forced_abs = abs(forced)
   echo "forced_error_ua = $&forced"
+  echo "forced_error_abs_ua = $&forced_abs"
 else
   echo "error = $&failures"
 end

@@ -18,7 +18,7 @@ def circuit(code):
     # Drive clocks through a real source and a kit clock buffer
     for name in ("ref", "div"):
         lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
-        lines.append(f"xclock_{name} {name}_drive 0 0 VDD VDD {name.upper()} {decks.CLOCK_BUFFER}\n")
+        lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {decks.CLOCK_BUFFER}\n")
 
     # Hold the logic pins through kit buffers
     lines.append("vpfd_en_drive pfd_en_drive 0 pwl(0 0 150n 0 150.1n {vdd})\n")
@@ -68,14 +68,14 @@ def main():
     # Reduce to charge per cycle
     table = measure.read_table(corner.folder / "charge.txt", ["time", "i(vhold)"])
     charges = phase.cycle_charges(table["time"], table["i(vhold)"], ref)
-    offset, spread, points = phase.analyse(phases, charges)
-    result = measure.linearity([p for p, _ in points], [q for _, q in points], offset)
+    offset, repeat, points = phase.analyse(phases, charges)
+    result = measure.linearity([p for p, _ in points], [q for _, q in points], 0.0)
     for value, charge in points:
-        spice.log(f"  {value * 1e12:8.0f} ps  {(charge - offset) * 1e15:9.4f} fC")
+        spice.log(f"  {value * 1e12:8.0f} ps  {charge * 1e15:9.4f} fC")
 
     print(f"best_code = {code}")
     print(f"offset_fc = {offset * 1e15:.5f}")
-    print(f"zero_spread_fc = {spread * 1e15:.5f}")
+    print(f"zero_repeat_fc = {repeat * 1e15:.5f}")
     print(f"gain_ua = {result['gain'] * 1e6:.4f}")
     print(f"up_gain_ua = {result['up_gain'] * 1e6:.4f}")
     print(f"dn_gain_ua = {result['dn_gain'] * 1e6:.4f}")

@@ -11,27 +11,33 @@ from ledtrim.measure import MeasureError
 
 PERIOD = 200e-9
 STEP = 2e-9
+LATE = 10e-9
+QUIET = 150e-9
+VARACTOR = "xvaractor VCTRL 0 0 sky130_fd_pr__cap_var_lvt w=10 l=1 vm=4"
+CLOCKS = {"aligned": 0.0, "leading": STEP, "early": -STEP, "late": LATE}
+SAMPLE = 5e-9
 CURRENT = 25e-6
 RELEASE = 250e-9
 LIMIT = 40e-6
-LOCKED_SKIP = 2
+LOCKED_SKIP = 1
 LOCKED_CYCLES = 10
 CLOSE = 0.120
 NEAR = 0.005
 WINDOW = 0.050
-LOGIC = decks.ROOT / "build" / "rtl" / "ledtrim_cal_cosim.vvp"
-STIMULUS = "top_stimulus"
+HOST = "top_cosim"
+SOURCES = [decks.ROOT / "benches" / "top_cosim.sv", decks.ROOT / "benches" / "top_stimulus.sv",
+           decks.ROOT / "rtl" / "ledtrim_cal.sv"]
 
 RECORDED = ["v(REF)", "v(done)", "v(mark0)", "v(mark1)", "v(VCTRL)", "v(xana.xlf.vc1)", "i(vdd)",
             "v(TRIM0)", "v(TRIM1)", "v(TRIM2)", "v(TRIM3)"]
 
 
-def compile_stimulus(folder):
-    """Compile the divider stimulus for d_cosim into the run folder."""
-    source = decks.ROOT / "benches" / "top_stimulus.sv"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / STIMULUS), str(source)], capture_output=True, text=True)
+def compile_host(folder):
+    """Compile the calibration logic with the divider stimulus for d_cosim into the run folder."""
+    done = subprocess.run(["iverilog", "-g2012", "-s", HOST, "-o", str(folder / f"{HOST}.vvp")] + [str(path) for path in SOURCES],
+                          capture_output=True, text=True)
     if done.returncode != 0:
-        raise MeasureError(f"top_stimulus.sv did not compile: {done.stderr.strip()}")
+        raise MeasureError(f"{HOST} did not compile: {done.stderr.strip()}")
 
 
 def circuit(corner, c1, c2):
@@ -43,19 +49,22 @@ def circuit(corner, c1, c2):
         decks.supplies(),
         f".include {decks.CORE}",
         f".include {decks.ANALOG}",
-        "vbench VBENCH 0 {vdd}",
         "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
         "",
         "* VCO varactor load",
-        "xvaractor VCTRL 0 0 sky130_fd_pr__cap_var_lvt w=10 l=1 vm=4",
+        VARACTOR,
         "",
         "* REF through a real source and a kit clock buffer",
         f"vref_pwl ref_pwl 0 pulse(0 {vdd} {PERIOD / 2:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "rref_source ref_pwl ref_drive 50",
         f"xclock_ref ref_drive 0 0 VBENCH VBENCH REF {decks.CLOCK_BUFFER}",
         "",
-        "* DIV from the stimulus, through the same kind of buffer",
-        "rdiv_source div_bridge div_drive 50",
+        "* DIV at four fixed phases, one picked each cycle, through the same kind of buffer",
+        *[f"vclock_{name} clock_{name} 0 pulse(0 {vdd} {PERIOD / 2 + shift:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
+          for name, shift in CLOCKS.items()],
+        f"vquiet quiet 0 pulse(0 {vdd} {PERIOD / 2 + QUIET:.6e} 100p 100p 20n {PERIOD:.6e})",
+        "bdiv div_mux 0 v = (" + " + ".join(f"v(select_{name})*v(clock_{name})" for name in CLOCKS) + f") / {vdd}",
+        "rdiv_source div_mux div_drive 50",
         f"xclock_div div_drive 0 0 VBENCH VBENCH DIV {decks.CLOCK_BUFFER}",
         "",
         "* reset release and comparator sense",
@@ -66,11 +75,12 @@ def circuit(corner, c1, c2):
         f"bnear near_sense 0 v = {settled} - {half - NEAR:.6f}",
         ".model threshold adc_bridge(in_low=0 in_high=0 rise_delay=50p fall_delay=50p)",
         "",
-        "* calibration logic",
-        "alogic_in [CMP rstn REF] [cmp_d rstn_d ref_d] logic_in",
+        "* calibration logic and divider stimulus",
+        "alogic_in [quiet CMP rstn REF] [quiet_d cmp_d rstn_d ref_d] logic_in",
         f".model logic_in adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=50p fall_delay=50p)",
-        "alogic [cmp_d rstn_d ref_d] [done_d trim3_d trim2_d trim1_d trim0_d pfd_en_d strobe_d pump_d pre_d cal_d] logic",
-        f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{LOGIC}\"] delay=100p)",
+        "alogic [near_d close_d quiet_d cmp_d rstn_d ref_d] [done_d trim3_d trim2_d trim1_d trim0_d pfd_en_d strobe_d pump_d pre_d cal_d"
+        " finished_d mark1_d mark0_d late_d early_d leading_d aligned_d] host",
+        f".model host d_cosim(simulation=\"ivlng\" sim_args=[\"{HOST}.vvp\"] delay=100p)",
         "alogic_out [done_d trim3_d trim2_d trim1_d trim0_d pfd_en_d strobe_d pump_d pre_d cal_d]"
         " [done trim3_a trim2_a trim1_a trim0_a pfd_en_a strobe_a pump_a pre_a cal_a] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4f} t_rise=100p t_fall=100p input_load=1e-15)",
@@ -81,17 +91,43 @@ def circuit(corner, c1, c2):
     lines += [
         "",
         "* divider stimulus",
-        "astim [near_d close_d done_d ref_d] [finished_d mark1_d mark0_d div_d] stimulus",
-        f".model stimulus d_cosim(simulation=\"ivlng\" sim_args=[\"{STIMULUS}\"] delay=100p)",
-        "astim_out [finished_d mark1_d mark0_d div_d] [finished mark1 mark0 div_bridge] logic_out",
+        "astim_out [finished_d mark1_d mark0_d late_d early_d leading_d aligned_d]"
+        " [finished mark1 mark0 select_late select_early select_leading select_aligned] logic_out",
         "rfinished finished 0 1meg",
         "rmark1 mark1 0 1meg",
         "rmark0 mark0 0 1meg",
+        "rselect_aligned select_aligned 0 1meg",
+        "rselect_leading select_leading 0 1meg",
+        "rselect_early select_early 0 1meg",
+        "rselect_late select_late 0 1meg",
         "",
-        "* loop filter starts empty, calibration capacitors at VDD/2",
+        "* loop filter starts empty",
         f".ic v(VCTRL)=0 v(xana.xlf.vc1)=0",
     ]
     return "\n".join(lines) + "\n"
+
+
+def vctrl_capacitance(corner, folder):
+    """Everything on VCTRL at VDD/2 with S1 closed: C2, the varactor, S1 and the pump output.
+
+    At 100 MHz R1 isolates C1, so the imaginary part of the admittance is the
+    capacitance that holds charge at VCTRL itself.
+    """
+    frequency = 100e6
+    lines = [decks.supplies(), f".include {decks.CORE}", f".include {decks.ANALOG}",
+             "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
+             VARACTOR, "vprobe VCTRL 0 dc {vdd/2} ac 1"]
+    levels = {"REF": "0", "DIV": "0", "CAL": "0", "PRE": "{vdd}", "PUMP": "0", "STROBE": "0", "PFD_EN": "0",
+              "TRIM0": "0", "TRIM1": "0", "TRIM2": "0", "TRIM3": "0"}
+    lines += [decks.buffered(pin.lower(), pin, level).strip() for pin, level in levels.items()]
+    control = [".control", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+               f"let capacitance = -imag(i(vprobe)) / (2 * pi * {frequency:.6e}) * 1e12",
+               "echo \"vctrl_pf = $&capacitance\"", ".endc", ".end"]
+    deck = "* capacitance at VCTRL\n" + corner.preamble() + "\n".join(lines + control) + "\n"
+    found, _ = spice.run(folder, "vctrl_capacitance", deck)
+    if not 1e-12 < found.get("vctrl_pf", 0) * 1e-12 < 5e-12:
+        raise MeasureError(f"capacitance at VCTRL out of range: {found.get('vctrl_pf')} pF")
+    return found["vctrl_pf"] * 1e-12
 
 
 def first_time(time, value, level, rising=True, after=None):
@@ -102,23 +138,22 @@ def main():
     corner = spice.Corner()
     folder = corner.folder
     spice.log(f"top bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
-    if not LOGIC.exists():
-        raise MeasureError(f"{LOGIC} is missing; run make rtl first")
 
     # Measure the loop-filter capacitors and check the charge read-back
     c1, c2 = filter.capacitances(corner, folder)
     readback = filter.readback_error_pct(corner, folder, c1, c2)
-    spice.log(f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, read-back error {readback:.3f} %")
+    node = vctrl_capacitance(corner, folder)
+    spice.log(f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, all of VCTRL {node * 1e12:.3f} pF, read-back error {readback:.3f} %")
 
     # Find the best code by DC search
     best, mismatches = decks.best_code(corner, folder)
     spice.log(f"best code {best} ({mismatches[best]:.3f} uA)")
 
     # Run calibration, bring-up, the 2 ns cycles and the locked cycles
-    compile_stimulus(folder)
+    compile_host(folder)
     control = "\n".join([
         ".control",
-        "save " + " ".join(RECORDED),
+        "save v(finished) " + " ".join(RECORDED),
         "stop when v(finished) > " + f"{corner.vdd / 2:.4f}",
         f"tran 20p {LIMIT:.6e} 0 1n",
         "set wr_singlescale",
@@ -128,10 +163,32 @@ def main():
         ".end",
     ])
     deck = "* whole-circuit bench\n" + corner.preamble() + circuit(corner, c1, c2) + control + "\n"
-    spice.run(folder, "top", deck)
+    spice.run(folder, "top", deck, stops=True)
     table = measure.read_table(folder / "top.txt", ["time"] + RECORDED)
+    figures = reduce(table, corner.vdd, c1, node)
+
+    # Sweep the core at the calibrated code
+    window = calibrated_window(corner, folder, figures["calibrated_code"])
+
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vctrl_node_pf = {node * 1e12:.4f}")
+    print(f"filter_readback_error_pct = {readback:.4f}")
+    print(f"best_code = {best}")
+    print(f"code_error_lsb = {abs(figures['calibrated_code'] - best)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"calibrated_window_ua = {window:.4f}")
+
+
+def reduce(table, vdd, c1, c2):
+    """Calibration, charge and power figures from the recorded waveforms.
+
+    c2 is all the capacitance at VCTRL, so that C1 V(C1) + c2 V(VCTRL) holds
+    every charge that the pump delivered.
+    """
     time = table["time"]
-    half = corner.vdd / 2
+    half = vdd / 2
 
     # Count calibration cycles
     done_at = first_time(time, table["v(done)"], half)
@@ -164,35 +221,22 @@ def main():
         return measure.filter_charge(measure.sample(time, table["v(xana.xlf.vc1)"], at),
                                      measure.sample(time, table["v(VCTRL)"], at), c1, c2)
 
-    begin = starts[1] + PERIOD / 2
+    begin = starts[1] + SAMPLE
     vctrl_begin = measure.sample(time, table["v(VCTRL)"], begin)
     if abs(vctrl_begin - half) > WINDOW:
         raise MeasureError(f"VCTRL is {vctrl_begin:.4f} V when the 2 ns cycles start, more than {WINDOW * 1e3:.0f} mV from VDD/2")
-    leading = (charge(starts[2] + PERIOD / 2) - charge(begin)) / 8
-    lagging = (charge(starts[3] + PERIOD / 2) - charge(starts[2] + PERIOD / 2)) / 8
+    leading = (charge(starts[2] + SAMPLE) - charge(begin)) / 8
+    lagging = (charge(starts[3] + SAMPLE) - charge(starts[2] + SAMPLE)) / 8
     error = measure.function_error_pct(leading, lagging, STEP, CURRENT)
 
     # Average supply power over the locked cycles
-    locked_from = starts[3] + PERIOD / 2 + LOCKED_SKIP * PERIOD
+    locked_from = starts[3] + SAMPLE + LOCKED_SKIP * PERIOD
     locked_to = locked_from + LOCKED_CYCLES * PERIOD
-    power = -corner.vdd * measure.average(time, table["i(vdd)"], locked_from, locked_to)
+    power = -vdd * measure.average(time, table["i(vdd)"], locked_from, locked_to)
 
-    # Sweep the core at the calibrated code
-    window = calibrated_window(corner, folder, code)
-
-    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    print(f"filter_readback_error_pct = {readback:.4f}")
-    print(f"best_code = {best}")
-    print(f"calibrated_code = {code}")
-    print(f"code_error_lsb = {abs(code - best)}")
-    print(f"cal_cycles = {cycles}")
-    print(f"vctrl_at_measure_v = {vctrl_begin:.4f}")
-    print(f"charge_leading_fc = {leading * 1e15:.4f}")
-    print(f"charge_lagging_fc = {lagging * 1e15:.4f}")
-    print(f"charge_error_pct = {error:.4f}")
-    print(f"power_uw = {power * 1e6:.3f}")
-    print(f"calibrated_window_ua = {window:.4f}")
+    return {"calibrated_code": code, "cal_cycles": cycles, "done_us": done_at * 1e6, "vctrl_at_measure_v": vctrl_begin,
+            "charge_leading_fc": leading * 1e15, "charge_lagging_fc": lagging * 1e15, "charge_error_pct": error,
+            "power_uw": power * 1e6}
 
 
 def calibrated_window(corner, folder, code):

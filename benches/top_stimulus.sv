@@ -1,16 +1,17 @@
 // Top bench divider stimulus
 `timescale 1ps/1ps
 
-// din  = {near, close, done, ref}, close and near once the settled VCTRL is 120 mV and 5 mV below VDD/2
-// dout = {finished, mark[1:0], div}, mark 1 while at +2 ns, 2 while at -2 ns, 3 while locked
+// The bench offers DIV at four fixed phases (aligned, 2 ns late, 2 ns early,
+// 10 ns late) and this module picks one for the next cycle at a quiet instant
+// of each cycle, 150 ns after REF rises. It has no delays of its own, because
+// the Icarus shim of d_cosim can't step back in time after ngspice rejects a step.
+// din  = {near, close, done, quiet}, close and near once the settled VCTRL is 120 mV and 5 mV below VDD/2
+// dout = {finished, mark[1:0], select[3:0]}, select = {late, early, leading, aligned},
+// mark 1 while leading by 2 ns, 2 while 2 ns early, 3 while locked
 module top_stimulus (
   input  [3:0] din,
-  output [3:0] dout
+  output [6:0] dout
 );
-  localparam integer PERIOD = 200000;
-  localparam integer HIGH = 100000;
-  localparam integer STEP = 2000;
-  localparam integer LATE = 10000;
   localparam integer SETTLE_CYCLES = 6;
   localparam integer MEASURE_CYCLES = 8;
   localparam integer LOCKED_CYCLES = 12;
@@ -24,24 +25,20 @@ module top_stimulus (
   localparam integer LOCKED = 6;
   localparam integer FINISHED = 7;
 
-  wire ref_clock = din[0];
+  wire quiet = din[0];
   wire done = din[1];
   wire close = din[2];
   wire near = din[3];
 
-  reg div = 1'b0;
-  reg [1:0] mark = 2'd0;
   integer state = CALIBRATING;
   integer count = 0;
-  integer phase = 0;
-  reg fire = 1'b0;
+  reg [3:0] select = 4'b0001;
+  reg [1:0] mark = 2'd0;
 
-  assign dout = {state == FINISHED, mark, div};
+  assign dout = {state == FINISHED, mark, select};
 
-  // Choose the next cycle's DIV edge at each REF edge
-  always @(posedge ref_clock) begin
-    fire = 1'b1;
-    phase = 0;
+  // Step once a cycle
+  always @(posedge quiet) begin
     case (state)
       CALIBRATING: if (done) state = CHARGING;
       CHARGING: if (close) state = APPROACHING;
@@ -77,18 +74,14 @@ module top_stimulus (
       default: ;
     endcase
 
-    // Hold DIV low while charging, so UP stays on, then approach in 10 ns steps
-    if (state == CHARGING) fire = 1'b0;
-    if (state == APPROACHING) phase = LATE;
-    if (state == LEADING) phase = STEP;
-    if (state == LAGGING) phase = -STEP;
-
+    // Hold DIV low while charging, so UP stays on, then approach 10 ns late
+    case (state)
+      CHARGING: select = 4'b0000;
+      APPROACHING: select = 4'b1000;
+      LEADING: select = 4'b0010;
+      LAGGING: select = 4'b0100;
+      default: select = 4'b0001;
+    endcase
     mark = state == LEADING ? 2'd1 : state == LAGGING ? 2'd2 : state == LOCKED ? 2'd3 : 2'd0;
-    if (fire) fork
-      begin
-        #(PERIOD + phase) div = 1'b1;
-        #(HIGH) div = 1'b0;
-      end
-    join_none
   end
 endmodule

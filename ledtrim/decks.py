@@ -13,12 +13,16 @@ CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_2"
 
 
 def supplies():
-    """Supply, and IREF from a 10 uA source with a real source impedance."""
+    """Macro and bench supplies, and IREF from a 10 uA PMOS mirror as in pump_dc.
+
+    The mirror's diode leg hangs on the bench supply, so the macro supply
+    counts IREF once, as a source at VDD would.
+    """
     return ("vdd VDD 0 {vdd}\n"
-            "iref VDD iref_source dc 10u\n"
-            "rsource VDD iref_source 100meg\n"
-            "csource iref_source 0 1p\n"
-            "rwire iref_source IREF 100\n")
+            "vbench VBENCH 0 {vdd}\n"
+            "iref_bench iref_diode 0 10u\n"
+            "xiref_diode iref_diode iref_diode VBENCH VBENCH sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16\n"
+            "xiref_out IREF iref_diode VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16\n")
 
 
 def buffered(name, node, level):

@@ -6,19 +6,24 @@ from ledtrim.measure import MeasureError, integrate
 
 PERIOD = 200e-9
 EDGE = 100e-12
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 10
 MAGNITUDES = (20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9)
 GRID_STEP = 2e-12
 GRID_BEFORE = 0.3e-9
-GRID_AFTER = 5e-9
+GRID_AFTER = 4e-9
 
 
 def schedule(magnitudes=MAGNITUDES):
-    """Phase error of every cycle: settling cycles, then each error of either sign followed by a zero cycle."""
+    """Phase error of every cycle: settling cycles, then each error of either sign followed by two zero cycles.
+
+    The first zero cycle takes the charge that the pump carries over from the
+    cycle before (its switched nodes are still discharging), the second is the
+    clean zero-phase reference.
+    """
     phases = [0.0] * SETTLE_CYCLES
     for magnitude in magnitudes:
         for sign in (1, -1):
-            phases += [sign * magnitude, 0.0]
+            phases += [sign * magnitude, 0.0, 0.0]
     return phases
 
 
@@ -66,15 +71,29 @@ def cycle_charges(time, current, ref):
     return charges
 
 
-def analyse(phases, charges, tolerance=0.01e-15):
-    """Zero-phase offset, its spread and the signed phase points, from the charge of every cycle."""
+def analyse(phases, charges):
+    """Net charge of every phase error, the zero-phase offset and how far clean zero cycles repeat.
+
+    A phase error at cycle i is followed by a carry-over cycle i+1 and a clean
+    zero cycle i+2, and preceded by the clean zero cycle i-1. Its net charge is
+    Q(i) + Q(i+1) - Q(i-1) - Q(i+2), which removes the zero-phase offset and a
+    linear drift of the offset. The repeat figure is the largest difference
+    between a clean zero cycle and the straight line through its clean
+    neighbours, so a slow drift does not count but any cycle-to-cycle scatter does.
+    """
     if len(phases) != len(charges):
         raise MeasureError("one charge is needed for every cycle")
-    zeros = [charge for index, (phase, charge) in enumerate(zip(phases, charges)) if phase == 0 and index >= SETTLE_CYCLES]
-    if len(zeros) < 2:
-        raise MeasureError("the schedule holds fewer than two zero-phase cycles")
-    spread = max(zeros) - min(zeros)
-    if spread > tolerance:
-        raise MeasureError(f"zero-phase cycles differ by {spread * 1e15:.4f} fC, more than {tolerance * 1e15:.3f} fC")
-    points = [(phase, charge) for phase, charge in zip(phases, charges) if phase != 0]
-    return float(numpy.mean(zeros)), spread, points
+    points, clean = [], [SETTLE_CYCLES - 1]
+    for index, value in enumerate(phases):
+        if value == 0:
+            continue
+        if index < 1 or index + 2 >= len(phases) or phases[index - 1] or phases[index + 1] or phases[index + 2]:
+            raise MeasureError(f"the phase error at cycle {index} is not bracketed by zero cycles")
+        net = charges[index] + charges[index + 1] - charges[index - 1] - charges[index + 2]
+        points.append((value, net))
+        clean.append(index + 2)
+    if len(clean) < 3:
+        raise MeasureError("the schedule holds fewer than three clean zero cycles")
+    offsets = [charges[index] for index in clean]
+    repeat = max(abs(offsets[k] - (offsets[k - 1] + offsets[k + 1]) / 2) for k in range(1, len(offsets) - 1))
+    return float(numpy.mean(offsets)), repeat, points

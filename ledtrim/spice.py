@@ -40,8 +40,15 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def run(folder, name, deck):
-    """Run one ngspice deck in batch mode and return its figures and log."""
+STOPPED = re.compile(r"condition met: stop .*\n+doAnalyses: Too many iterations without convergence\s*\n+tran simulation interrupted")
+
+
+def run(folder, name, deck, stops=False):
+    """Run one ngspice deck in batch mode and return its figures and log.
+
+    With stops, the deck ends its transient by a stop condition. ngspice reports
+    that pause as a failed convergence, so exactly that report is passed over.
+    """
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -49,6 +56,10 @@ def run(folder, name, deck):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
+    if stops:
+        text, count = STOPPED.subn("stop condition met", text)
+        if count != 1:
+            raise MeasureError(f"{path.name} did not end at its stop condition; see {folder / (name + '.log')}")
     bad = FATAL.search(text)
     if done.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit {done.returncode}"

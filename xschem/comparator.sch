@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {long tail limits the pair overdrive and kickback} 60 -80 0 0 0.2 0.2 {}
+T {L 0.5, decides 1 mV in 2.5 ns at tt} 60 -80 0 0 0.2 0.2 {}
 T {8 um2 each, 1.7 mV sigma of pair offset} 460 -80 0 0 0.2 0.2 {}
 T {8 um2 each, 1.7 mV sigma of pair offset} 860 -80 0 0 0.2 0.2 {}
 T {min size, light STROBE load} 1260 -80 0 0 0.2 0.2 {}

@@ -525,14 +525,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C2 model=cap_mim_m3_1 W=13
 C {lab_pin.sym} 1600 1170 0 0 {name=l111 lab=SND}
 C {lab_pin.sym} 1600 1230 0 0 {name=l112 lab=VSS}
 T {copy of C1} 1660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=l113 lab=VBP}
 C {lab_pin.sym} 2000 1230 0 0 {name=l114 lab=VDD}
-T {2 pF, holds VBP while the dummy takes over} 2060 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C4 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+T {6 pF, holds the VBP kick under 10 mV} 2060 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C4 model=cap_mim_m3_1 W=31.6 L=31.6 MF=3 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l115 lab=VBN}
 C {lab_pin.sym} 0 1530 0 0 {name=l116 lab=VSS}
-T {2 pF, holds VBN while the dummy takes over} 60 1440 0 0 0.2 0.2 {}
+T {6 pF, holds the VBN kick under 10 mV} 60 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=C5 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l117 lab=VCP}
 C {lab_pin.sym} 400 1530 0 0 {name=l118 lab=VDD}

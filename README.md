@@ -1,0 +1,111 @@
+# Ledtrim
+
+Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 1.8 V devices) for the fractional-N 2.4 GHz synthesizer of an industrial wireless-sensor transceiver. It compares a 5 MHz reference (REF) with the divided VCO clock (DIV) in a TSPC detector and turns the phase error into charge on its own second-order loop filter. Its main figure is the UP/DN current mismatch over the control-voltage window. Two control-voltage compensators hold the 25 uA UP and DN currents together from 0.4 V to VDD - 0.4 V, and a start-up calibration trims the remaining offset at VDD/2 with a 4-bit UP DAC.
+
+```
+ REF ---+-->+---------+ UPB, DN +--------------------+ OUT +-----------+ VCTRL +-------------+
+        |   |   pfd   |-------->|   ledtrim_core     |---->| cal_route |------>| loop_filter |--> VCO
+ DIV ---|-->|  TSPC   |         | cp_core  trim_dac  |     | S1 S2 S3  |       +-------------+
+        |   +---------+         | comp_charge        |     | Ccal Cref |
+        |     ^ PFD_EN, PUMP    | comp_discharge     |     +-----------+
+        |     |                 +--------------------+     VCAL | | VREF   ^ VHALF
+        |     |                   ^ IREF    ^ TRIM, CAL         v v        |
+        |   +-------------+       |         |          +------------+  +-------+
+        +-->| ledtrim_cal |-------)---------+          | comparator |  | vhalf |
+    clock   |   (logic)   |<--------------------- CMP --|            |  +-------+
+            +-------------+  CAL, PRE, STROBE -------> cal_route, comparator
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the machine's SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and the sign-off command `signoff`. Two commands do everything on a fresh machine, each installing the Python packages it needs first:
+
+```
+make signoff    # build the netlists and the logic, then sign off every configuration in signoff/
+make test       # build, run the measurement tests and the logic testbench
+```
+
+`signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. CI (`.ci/run`) runs `make test`, then `make signoff`, then prints `signoff/pending`.
+
+While designing you run one bench at one corner, for example:
+
+```
+signoff sim signoff/ledtrim.toml pump_dc --corner tt
+```
+
+## Design
+
+The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (about 8 ns at tt), which outlasts the turn-on of both branches, so the detector has no dead zone.
+
+The charge compensator (comp_charge) senses OUT with a long NMOS whose current grows with OUT and is mirrored into the UP branch, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Every DAC slice and compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off.
+
+Releasing RSTN starts the calibration. ledtrim_cal holds the PFD in reset, puts OUT on the 2 pF capacitor Ccal and searches the trim code from the MSB down, six REF cycles a bit:
+
+| Cycle | Action |
+|---|---|
+| 1 | PRE high, Ccal and the matched Cref charge to VHALF |
+| 2 to 5 | PUMP high, UP and DN on together while REF is high, with a 0.15 uA DN slice |
+| 6 | STROBE high, the comparator reads VCAL against VREF, the bit is kept if VCAL fell |
+
+The search ends after 27 REF cycles, then the code is held, S1 closes and DONE rises.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | in | 10 uA reference current into the macro |
+| REF | in | 5 MHz reference clock, also the clock of ledtrim_cal |
+| DIV | in | divided VCO clock |
+| RSTN | in | active-low reset of ledtrim_cal, release starts calibration |
+| VCTRL | out | control voltage on the loop filter |
+| DONE | out | calibration finished |
+| TRIM[3:0] | out | calibrated code, for test |
+
+### Blocks
+
+| Block | Kind | Function |
+|---|---|---|
+| pfd | xschem | TSPC PFD with delayed reset, PUMP forcing gate, switch drivers |
+| cp_core | xschem | bias mirrors from IREF, cascoded source-switched UP and DN branches, antiphase copies |
+| trim_dac | xschem | four binary UP slices of 0.3 uA, the 0.15 uA DN slice used in calibration |
+| comp_charge, comp_discharge | xschem | control-voltage compensators |
+| comparator | xschem | StrongARM latch and NOR latch, clocked by STROBE |
+| cal_route | xschem | S1, S2, S3, S3R, Ccal and Cref (2 pF cap_mim_m3_1 each) |
+| vhalf | xschem | res_high_po divider with MIM decoupling |
+| loop_filter | xschem | R1 200 kohm (res_high_po) with C1 20 pF, C2 1.5 pF (cap_mim_m3_1) |
+| ledtrim_core | SPICE | cp_core, trim_dac and both compensators, the core to be drawn |
+| ledtrim_analog | SPICE | every analog block with estimated wire loads |
+| ledtrim_cal | SystemVerilog | calibration state machine |
+
+### Benches
+
+| Bench | What it measures |
+|---|---|
+| pump_dc | UP, DN and net current of the core with VCTRL held from 0.4 V to VDD - 0.4 V in 20 mV steps, best code at VDD/2, DAC LSB and span, stack margins |
+| phase | charge per cycle of pfd and core with OUT held at VDD/2, from 20 ps to 5 ns of either sign in one transient |
+| top | ledtrim_analog with ledtrim_cal through d_cosim from reset: calibration, VCTRL brought to VDD/2, 8 cycles at +2 ns and 8 at -2 ns, power over 10 locked cycles, the window at the calibrated code |
+| forced_pulse | four forced calibration pulses on Ccal against the DC mismatch |
+| cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
+| pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
+
+The top bench reads the charge delivered as C1 V(C1) + C V(VCTRL), with C1 and all the capacitance at VCTRL (C2, the VCO varactor and the pump output) measured at the corner. Reset, clocks and every logic output reach the analog blocks through sky130_fd_sc_hd buffers. The calibration logic and the bench's divider stimulus run in one Icarus simulation, because an ngspice process can host only one.
+
+Design failures met on the way are noted in `doc/failures/`, and the review of the plan with the run that covers each finding is `doc/design_review.rst`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf schematics, one block a file |
+| `spice/` | hand-written levels above the leaves: `ledtrim_core`, `ledtrim_analog` |
+| `rtl/` | calibration logic `ledtrim_cal` and its d_cosim wrapper |
+| `benches/` | ngspice decks and the command benches `phase.py` and `top.py` |
+| `ledtrim/` | measurements used by the command benches |
+| `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design failure notes |
