@@ -9,7 +9,7 @@ vref refs 0 pulse(0 {vdd} {tref} 100p 100p 99.9n 200n)
 rref refs refa 100
 xbref refa 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 vdiv divs divh pulse(0 {aclk} {tdiv} 100p 100p 99.9n 200n)
-vhold divh 0 pwl(0 0 50n 0 50.1n {ahold} 70n {ahold} 70.1n 0 75n 0 75.1n {ahold} 470n {ahold} 470.1n 0 700n 0 700.1n {ahold})
+vhold divh 0 pwl(0 0 50n 0 50.1n {ahold} 90n {ahold} 90.1n 0 95n 0 95.1n {ahold} 470n {ahold} 470.1n 0 700n 0 700.1n {ahold})
 rdiv divs diva 100
 xbdiv diva 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
 
@@ -118,14 +118,14 @@ alterparam ahold = $vfull
 alterparam tref = 60n
 reset
 tran 10p 720n 0 200p
-meas tran dn_set_min min v(dn) from=80n to=255n
-meas tran up_set_max max v(up) from=80n to=255n
-meas tran dn_reset_max max v(dn) from=270n to=455n
-meas tran up_reset_max max v(up) from=270n to=455n
+meas tran dn_set_min min v(dn) from=100n to=255n
+meas tran up_set_max max v(up) from=100n to=255n
+meas tran dn_reset_max max v(dn) from=285n to=455n
+meas tran up_reset_max max v(up) from=285n to=455n
 meas tran up_held_min min v(up) from=470n to=695n
 meas tran dn_held_max max v(dn) from=470n to=695n
 meas tran dn_last when v(dn)=$hv rise=1 from=695n
-meas tran a_dn_max max v(xdut.a_dn) from=270n to=455n
+meas tran a_dn_max max v(xdut.a_dn) from=285n to=455n
 let hold_ok = (dn_set_min gt 0.9 * $vfull) and (up_set_max lt 0.1 * $vfull) and (dn_reset_max lt 0.1 * $vfull) and (up_reset_max lt 0.1 * $vfull) and (up_held_min gt 0.9 * $vfull) and (dn_held_max lt 0.1 * $vfull) and (dn_last gt 0)
 echo "hold_ok = $&hold_ok"
 echo "hold_a_dn_max_v = $&a_dn_max"

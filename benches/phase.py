@@ -45,7 +45,7 @@ def main():
     # Build the phase schedule
     phases = phase.schedule()
     ref, div = phase.rising_edges(phases)
-    stop = ref[-1] + phase.PERIOD / 2
+    stop = ref[-1] + phase.PERIOD / 2 + 1e-9
     stimulus = (phase.format_pwl("vref_pwl", "ref_pwl", phase.clock_pwl(ref, corner.vdd))
                 + phase.format_pwl("vdiv_pwl", "div_pwl", phase.clock_pwl(div, corner.vdd))
                 + phase.format_pwl("vgrid", "grid", phase.grid_pwl(ref, div, arguments.grid_step_ps * 1e-12)))

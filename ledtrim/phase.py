@@ -6,11 +6,11 @@ from ledtrim.measure import MeasureError, integrate
 
 PERIOD = 200e-9
 EDGE = 100e-12
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 6
 MAGNITUDES = (20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9)
 GRID_STEP = 2e-12
-GRID_BEFORE = 0.3e-9
-GRID_AFTER = 4e-9
+GRID_BEFORE = 0.2e-9
+GRID_AFTER = 0.8e-9
 
 
 def schedule(magnitudes=MAGNITUDES):
@@ -43,10 +43,16 @@ def clock_pwl(edges, vdd, high=PERIOD / 2, edge=EDGE):
 
 
 def grid_pwl(ref, div, step=GRID_STEP, before=GRID_BEFORE, after=GRID_AFTER):
-    """A dummy source whose corners force a time point every step around each pair of edges."""
+    """A dummy source whose corners force a time point every step around each REF and DIV edge."""
+    windows = sorted((edge - before, edge + after) for edge in list(ref) + list(div))
+    merged = [list(windows[0])]
+    for start, stop in windows[1:]:
+        if start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
     times = [0.0]
-    for first, last in zip(ref, div):
-        start, stop = min(first, last) - before, max(first, last) + after
+    for start, stop in merged:
         count = int(round((stop - start) / step))
         times += list(start + step * numpy.arange(count + 1))
     values = [0.0 if index % 2 == 0 else 1e-3 for index in range(len(times))]

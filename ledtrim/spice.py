@@ -40,7 +40,7 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-STOPPED = re.compile(r"condition met: stop .*\n+doAnalyses: Too many iterations without convergence\s*\n+tran simulation interrupted")
+STOPPED = re.compile(r"condition met: stop .*\n+doAnalyses: (Too many iterations without convergence|pause requested)\s*\n+tran simulation interrupted")
 
 
 def run(folder, name, deck, stops=False):
