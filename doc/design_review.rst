@@ -24,13 +24,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - high
      - The switched nodes are sized so that the tails match within 2 fC per pulse (a 360 fF MIM on the DN switched node).
      - Bench forced_pulse: VCAL after four forced pulses against (I_UP - I_DN) times 400 ns, row calibration_pulse_error (at most 0.05 uA).
-     - forced_pulse: -0.039 uA. Earlier runs of the previous core (2 pF on VBP and VBN) gave +0.012 uA at slow, +0.120 at fast, -0.061 at sf and +0.068 at fs, so the row stays open at fast, sf and fs.
+     - forced_pulse: 0.039 uA at tt and 0.002 uA at fs, but 0.074 uA at slow, 0.071 uA at fast and 0.133 uA at sf, so the row stays open there. The tails were balanced at tt only.
    * - 3
      - A reset pulse of 0.4 to 1.0 ns was shorter than the settling of the switched nodes, so the gain at 20 ps came out 1.9 to 4.7 times too high.
      - high
      - The reset pulse lasts at least five settling times of the branch. The settling is set by the cascode node, not by the switched node (see ``failures/slow_turn_on.rst``), so the reset pulse is about 8 ns at tt.
      - Bench phase with UP and DN gains printed apart, row charge_linearity. Bench pfd prints the reset pulse.
-     - pfd: reset pulse 7.9 ns at tt. phase: see the results table of the README.
+     - pfd: reset pulse 7.9 ns at tt, 6.7 ns at fast, 11.1 ns at slow. phase: linearity 5.6% at tt and 6.0% at slow (the worst), UP and DN gains 24.4 and 25.1 uA at tt, 26 uA at 20 ps.
    * - 4
      - VHALF was still recovering from its charge sharing with Ccal at the strobe, which flipped the second bit of a part whose best code was 5.
      - high
@@ -66,13 +66,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - Five corners: tt, slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V, 125 C), sf and fs (1.62 V, 125 C).
      - The locked corners of signoff/ledtrim.limits.toml, rows calibration_code, charge_linearity and function_corners.
-     - Every bench runs at the five corners in ``signoff run``; the figures are in the README and signoff/pending.
+     - Every bench runs at the five corners in ``signoff run``. calibration_code is at most 1 LSB and function_corners at most 3.6% at every corner, charge_linearity at most 6.0%, and calibration_pulse_error is worst at sf (0.133 uA).
    * - 10
      - Resolving 10% of 0.5 fC at 20 ps needs about 1e-4 relative accuracy, which the default charge tolerance does not give.
      - medium
      - One transient with breakpoints at every edge, steps of at most 2 ps near the edges, reltol 1e-5 and chgtol 1e-18, and a self-check on the zero-phase cycles.
      - Bench phase, row phase_zero_repeat (at most 0.01 fC), and the phase bench rerun with the step limit halved (``make phase-halved``).
-     - See below the table.
+     - The halved run moved the net charge at +20 ps by less than 0.0001 fC and at -20 ps by 0.0008 fC, and linearity from 5.555% to 5.544%. The grid covers 0.2 ns before to 0.8 ns after each clock edge (``failures/phase-bench-runtime.rst``). phase_zero_repeat is 0.077 fC at tt and stays open (see below the table).
    * - 11
      - The four drawn cells of the core are checked and extracted apart, while ledtrim_core stays SPICE. A bias line left open or two TRIM wires swapped between cells would pass every check, and the wiring between cells would be missing from the extracted rows.
      - high

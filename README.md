@@ -18,7 +18,39 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ledtrim.toml` on the schematic (no layout is drawn yet), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The mismatch rows at VDD/2 use 30 fixed seeds at tt. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Result | Worst at | Bench | Status |
+|---|---|---|---|---|---|
+| mismatch_window | at most 0.8 uA | 0.199 uA | slow, -40 C | pump_dc | met |
+| mismatch_window_calibrated | at most 0.8 uA | 0.290 uA | sf | top | met |
+| mismatch_trimmed_mid | at most 0.3 uA | 0.143 uA | tt, seed 17 | pump_dc | met |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.40 to +1.80 uA | tt, 30 seeds | pump_dc | printed |
+| pump_current | at most 8% | 4.5% | fast, 125 C | pump_dc | met |
+| charge_linearity | at most 10% | 6.0% | slow | phase | met |
+| calibration_cycles | at most 64 | 27 | every corner | top | met |
+| calibration_code | at most 1 LSB | 1 LSB | tt, sf, fs | top | met |
+| power | at most 360 uW | 168 uW | tt | top | met |
+| function_typical | at most 10% | 0.43% | tt | top | met |
+| function_corners | at most 10% | 3.6% | slow | top | met |
+| model_agreement | at most 5% | not built | | phase | pending |
+| fractional_spur (stretch) | at most -53 dBc | not built | | loop | pending |
+| folded_noise (stretch) | printed | not built | | loop | pending |
+| logic_bench, logic_reset | 0 | not built as sign-off benches | | logic | pending |
+| logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | not built | | flow | pending |
+
+The project adds its own rows for the plan's budgets:
+
+| Row | Limit | Result | Worst at | Bench | Status |
+|---|---|---|---|---|---|
+| calibration_pulse_error | at most 0.05 uA | 0.133 uA (0.039 uA at tt) | sf | forced_pulse | pending |
+| cref_error | at most 1 mV | 0.099 mV | fast | cref | met |
+| phase_zero_repeat | at most 0.01 fC | 0.077 fC | tt | phase | pending |
+| pfd_hold | 1 | 1 | every corner | pfd | met |
+| comparator_offset | at most 8 mV (3 sigma) | 6.4 mV | tt, 30 seeds | comparator | met |
+| comparator_decision_rising, _falling | at most 50 ns | 7.3 ns | fs | comparator | met |
+
+Other figures of the same run: UP and DN gains of the phase bench 24.4 and 25.1 uA at tt, reset pulse 7.9 ns at tt (6.7 ns at fast, 11.1 ns at slow), DAC LSB 0.296 uA at tt, calibrated code within one LSB of the DC best code at every corner.
 
 ## Quick start
 
