@@ -21,6 +21,7 @@ RELEASE = 250e-9
 LIMIT = 40e-6
 LOCKED_SKIP = 1
 LOCKED_CYCLES = 10
+MEASURE_CYCLES = 8
 CLOSE = 0.120
 NEAR = 0.005
 WINDOW = 0.050
@@ -225,8 +226,8 @@ def reduce(table, vdd, c1, c2):
     vctrl_begin = measure.sample(time, table["v(VCTRL)"], begin)
     if abs(vctrl_begin - half) > WINDOW:
         raise MeasureError(f"VCTRL is {vctrl_begin:.4f} V when the 2 ns cycles start, more than {WINDOW * 1e3:.0f} mV from VDD/2")
-    leading = (charge(starts[2] + SAMPLE) - charge(begin)) / 8
-    lagging = (charge(starts[3] + SAMPLE) - charge(starts[2] + SAMPLE)) / 8
+    leading = (charge(starts[2] + SAMPLE) - charge(begin)) / MEASURE_CYCLES
+    lagging = (charge(starts[3] + SAMPLE) - charge(starts[2] + SAMPLE)) / MEASURE_CYCLES
     error = measure.function_error_pct(leading, lagging, STEP, CURRENT)
 
     # Average supply power over the locked cycles

@@ -49,6 +49,7 @@ The project adds its own rows for the plan's budgets:
 | pfd_hold | 1 | 1 | every corner | pfd | met |
 | comparator_offset | at most 8 mV (3 sigma) | 6.4 mV | tt, 30 seeds | comparator | met |
 | comparator_decision_rising, _falling | at most 50 ns | 7.3 ns | fs | comparator | met |
+| cosim_code, cosim_cycles, cosim_held | code 12, at most 64 cycles, 1 | 12, 27, 1 | tt, slow (`signoff sim`) | cosim_smoke | met |
 
 Other figures of the same run: UP and DN gains of the phase bench 24.4 and 25.1 uA at tt, reset pulse 7.9 ns at tt (6.7 ns at fast, 11.1 ns at slow), DAC LSB 0.296 uA at tt, calibrated code within one LSB of the DC best code at every corner.
 
@@ -124,6 +125,7 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | forced_pulse | four forced calibration pulses on Ccal against the DC mismatch |
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
 | pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
+| cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
 
 The top bench reads the charge delivered as C1 V(C1) + C V(VCTRL), with C1 and all the capacitance at VCTRL (C2, the VCO varactor and the pump output) measured at the corner. Reset, clocks and every logic output reach the analog blocks through sky130_fd_sc_hd buffers. The calibration logic and the bench's divider stimulus run in one Icarus simulation, because an ngspice process can host only one.
 
