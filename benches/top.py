@@ -42,7 +42,10 @@ def compile_host(folder):
 
 
 def circuit(corner, c1, c2):
-    """ledtrim_analog with ledtrim_cal through d_cosim, REF and DIV through kit clock buffers."""
+    """ledtrim_analog with ledtrim_cal through d_cosim, REF and DIV through kit clock buffers.
+
+    c1 and c2 set the settled VCTRL that the stimulus watches while it brings VCTRL up.
+    """
     vdd = corner.vdd
     half = vdd / 2
     settled = f"({c1:.6e}*v(xana.xlf.vc1) + {c2:.6e}*v(VCTRL)) / {c1 + c2:.6e}"
@@ -131,10 +134,6 @@ def vctrl_capacitance(corner, folder):
     return found["vctrl_pf"] * 1e-12
 
 
-def first_time(time, value, level, rising=True, after=None):
-    return measure.crossing(time, value, level, rising, after)
-
-
 def main():
     corner = spice.Corner()
     folder = corner.folder
@@ -163,7 +162,7 @@ def main():
         ".endc",
         ".end",
     ])
-    deck = "* whole-circuit bench\n" + corner.preamble() + circuit(corner, c1, c2) + control + "\n"
+    deck = "* whole-circuit bench\n" + corner.preamble() + circuit(corner, c1, node) + control + "\n"
     spice.run(folder, "top", deck, stops=True)
     table = measure.read_table(folder / "top.txt", ["time"] + RECORDED)
     figures = reduce(table, corner.vdd, c1, node)
@@ -191,20 +190,11 @@ def reduce(table, vdd, c1, c2):
     time = table["time"]
     half = vdd / 2
 
-    # Count calibration cycles
-    done_at = first_time(time, table["v(done)"], half)
-    ref_edges = []
-    after = RELEASE
-    while True:
-        try:
-            edge = first_time(time, table["v(REF)"], half, True, after)
-        except MeasureError:
-            break
-        if edge > done_at:
-            break
-        ref_edges.append(edge)
-        after = edge + PERIOD / 4
-    cycles = len(ref_edges)
+    # Count REF rising edges from reset release to DONE
+    done_at = measure.crossing(time, table["v(done)"], half, rising=True)
+    high = table["v(REF)"] > half
+    rises = time[1:][high[1:] & ~high[:-1]]
+    cycles = int(numpy.count_nonzero((rises > RELEASE) & (rises <= done_at)))
 
     # Read the calibrated code
     code = sum((1 << bit) for bit in range(4) if table[f"v(TRIM{bit})"][-1] > half)
