@@ -41,6 +41,13 @@ def compile_host(folder):
         raise MeasureError(f"{HOST} did not compile: {done.stderr.strip()}")
 
 
+def macro():
+    """Supplies, ledtrim_analog and the varactor that stands for the VCO."""
+    return [decks.supplies(), f".include {decks.CORE}", f".include {decks.ANALOG}",
+            "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
+            VARACTOR]
+
+
 def circuit(corner, c1, c2):
     """ledtrim_analog with ledtrim_cal through d_cosim, REF and DIV through kit clock buffers.
 
@@ -49,14 +56,7 @@ def circuit(corner, c1, c2):
     vdd = corner.vdd
     half = vdd / 2
     settled = f"({c1:.6e}*v(xana.xlf.vc1) + {c2:.6e}*v(VCTRL)) / {c1 + c2:.6e}"
-    lines = [
-        decks.supplies(),
-        f".include {decks.CORE}",
-        f".include {decks.ANALOG}",
-        "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
-        "",
-        "* VCO varactor load",
-        VARACTOR,
+    lines = macro() + [
         "",
         "* REF through a real source and a kit clock buffer",
         f"vref_pwl ref_pwl 0 pulse(0 {vdd} {PERIOD / 2:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
@@ -118,9 +118,7 @@ def vctrl_capacitance(corner, folder):
     capacitance that holds charge at VCTRL itself.
     """
     frequency = 100e6
-    lines = [decks.supplies(), f".include {decks.CORE}", f".include {decks.ANALOG}",
-             "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
-             VARACTOR, "vprobe VCTRL 0 dc {vdd/2} ac 1"]
+    lines = macro() + ["vprobe VCTRL 0 dc {vdd/2} ac 1"]
     levels = {"REF": "0", "DIV": "0", "CAL": "0", "PRE": "{vdd}", "PUMP": "0", "STROBE": "0", "PFD_EN": "0",
               "TRIM0": "0", "TRIM1": "0", "TRIM2": "0", "TRIM3": "0"}
     lines += [decks.buffered(pin.lower(), pin, level).strip() for pin, level in levels.items()]

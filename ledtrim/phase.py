@@ -89,7 +89,7 @@ def analyse(phases, charges):
     """
     if len(phases) != len(charges):
         raise MeasureError("one charge is needed for every cycle")
-    points, clean = [], [SETTLE_CYCLES - 1]
+    points, clean = [], []
     for index, value in enumerate(phases):
         if value == 0:
             continue
@@ -97,9 +97,9 @@ def analyse(phases, charges):
             raise MeasureError(f"the phase error at cycle {index} is not bracketed by zero cycles")
         net = charges[index] + charges[index + 1] - charges[index - 1] - charges[index + 2]
         points.append((value, net))
-        clean.append(index + 2)
+        clean += [index - 1, index + 2]
     if len(clean) < 3:
         raise MeasureError("the schedule holds fewer than three clean zero cycles")
-    offsets = [charges[index] for index in clean]
+    offsets = [charges[index] for index in sorted(set(clean))]
     repeat = max(abs(offsets[k] - (offsets[k - 1] + offsets[k + 1]) / 2) for k in range(1, len(offsets) - 1))
     return float(numpy.mean(offsets)), repeat, points
