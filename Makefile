@@ -7,9 +7,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists test signoff phase-halved clean
 
-all: netlists rtl
+all: netlists rtl layout
 
--include mk/rtl.mk
+-include mk/*.mk
 
 # Install Python packages and check the tools
 setup:
@@ -34,7 +34,3 @@ signoff: setup all
 
 clean:
 	rm -rf build spec
-
-# Rerun the phase bench at tt with steps of 1 ps near the edges
-phase-halved: setup all
-	signoff sim signoff/ledtrim.toml phase --corner tt -D grid_step_ps=1 --out build/signoff/phase_halved

@@ -54,13 +54,20 @@ cpump pump 0 50f
 cpre pre 0 50f
 ccal cal 0 50f
 
-* Find the reset release, DONE and the first PUMP pulse
+* Find the reset release, DONE, the first REF edge and each bit's PUMP and PRE edges
 .meas tran t_release when v(rstn)='vdd / 2' rise=1
 .meas tran t_done when v(done)='vdd / 2' rise=1
+.meas tran t_ref_rise when v(ref)='vdd / 2' rise=1
 .meas tran t_pump_rise when v(pump)='vdd / 2' rise=1
 .meas tran t_pump_fall when v(pump)='vdd / 2' fall=1
 .meas tran t_strobe when v(strobe)='vdd / 2' rise=1
 .meas tran t_pre_fall when v(pre)='vdd / 2' fall=1
+.meas tran t_pump_rise2 when v(pump)='vdd / 2' rise=2
+.meas tran t_pump_rise3 when v(pump)='vdd / 2' rise=3
+.meas tran t_pump_rise4 when v(pump)='vdd / 2' rise=4
+.meas tran t_pre_fall2 when v(pre)='vdd / 2' fall=2
+.meas tran t_pre_fall3 when v(pre)='vdd / 2' fall=3
+.meas tran t_pre_fall4 when v(pre)='vdd / 2' fall=4
 
 * Count REF rising edges from the release to DONE
 .meas tran done_cycles param='floor((t_done - t_release) / tref) + 1'
@@ -76,13 +83,21 @@ ccal cal 0 50f
 .meas tran final_code param='(v_trim3 > vdd / 2 ? 8 : 0) + (v_trim2 > vdd / 2 ? 4 : 0) + (v_trim1 > vdd / 2 ? 2 : 0) + (v_trim0 > vdd / 2 ? 1 : 0)'
 .meas tran held_state param='(v_cal < vdd / 2) && (v_pre > vdd / 2) && (v_pfd_en > vdd / 2) ? 1 : 0'
 
-* Time PUMP against the falling REF edges and PRE against the rising ones
+* Time PUMP and PRE against the falling REF edges
 .meas tran pump_width_ns param='(t_pump_fall - t_pump_rise) * 1e9'
 .meas tran pump_lag param='t_pump_rise - 100n - tref / 2'
 .meas tran pump_lag_ns param='(pump_lag - tref * floor(pump_lag / tref)) * 1e9'
 .meas tran strobe_after_pump_ns param='(t_strobe - t_pump_fall) * 1e9'
-.meas tran pre_lag param='t_pre_fall - 100n'
+.meas tran pre_lag param='t_pre_fall - 100n - tref / 2'
 .meas tran pre_lag_ns param='(pre_lag - tref * floor(pre_lag / tref)) * 1e9'
+
+* PRE and PUMP skew over the four bits, and the least time from PRE falling to the next REF rise
+.meas tran pre_pump_skew_ns param='max(max(abs(t_pump_rise - t_pre_fall), abs(t_pump_rise2 - t_pre_fall2)), max(abs(t_pump_rise3 - t_pre_fall3), abs(t_pump_rise4 - t_pre_fall4))) * 1e9'
+.meas tran pre_lead1 param='t_ref_rise + tref * ceil((t_pre_fall - t_ref_rise) / tref) - t_pre_fall'
+.meas tran pre_lead2 param='t_ref_rise + tref * ceil((t_pre_fall2 - t_ref_rise) / tref) - t_pre_fall2'
+.meas tran pre_lead3 param='t_ref_rise + tref * ceil((t_pre_fall3 - t_ref_rise) / tref) - t_pre_fall3'
+.meas tran pre_lead4 param='t_ref_rise + tref * ceil((t_pre_fall4 - t_ref_rise) / tref) - t_pre_fall4'
+.meas tran pre_lead_ns param='min(min(pre_lead1, pre_lead2), min(pre_lead3, pre_lead4)) * 1e9'
 
 .save v(ref) v(rstn) v(done) v(trim3) v(trim2) v(trim1) v(trim0) v(pfd_en) v(strobe) v(pump) v(pre) v(cal)
 .tran 0.1n 6.4u

@@ -1,7 +1,5 @@
 * forced_pulse: four forced UP and DN pulses into the calibration capacitor
 
-.include $ROOT/spice/ledtrim_core.spice
-
 vdd vdd 0 {vdd}
 
 * 10 uA reference from a PMOS mirror
@@ -14,7 +12,7 @@ vupb_in upb_in 0 dc {vdd} pulse(0 {vdd} 400n 100p 100p 99.9n 200n 4)
 vup_in up_in 0 dc 0 pulse({vdd} 0 400n 100p 100p 99.9n 200n 4)
 vdn_in dn_in 0 dc 0 pulse({vdd} 0 400n 100p 100p 99.9n 200n 4)
 vdnb_in dnb_in 0 dc {vdd} pulse(0 {vdd} 400n 100p 100p 99.9n 200n 4)
-vpre_in pre_in 0 dc 0 pwl(0 0 50n 0 50.1n {vdd} 210n {vdd} 210.1n 0 350n 0 350.1n {vdd})
+vpre_in pre_in 0 dc 0 pwl(0 0 40n 0 40.1n {vdd} 200n {vdd} 200.1n 0 300n 0 300.1n {vdd})
 vcal_in cal_in 0 {vdd}
 vcode code 0 0
 bt0 t0_in 0 v = {vdd} * (1 - floor(v(code) + 0.5) + 2 * floor((v(code) + 0.5) / 2))
@@ -39,8 +37,12 @@ rhalf vhalf_source vhalf 10k
 vhalf vhalf_source 0 {vdd/2}
 vctrl vctrl 0 {vdd/2}
 
-* known charge of 100 fC into VCAL to read its capacitance, then a second precharge
-iknown 0 vcal pulse(0 1u 100n 1n 1n 99n 1u 1)
+* known charge of 100 fC into VCAL to read its capacitance, then a precharge that ends on the
+* falling REF edge 100 ns before the first pulse, as ledtrim_cal times it
+iknown 0 vcal pulse(0 1u 60n 1n 1n 99n 2u 1)
+
+* bench current that draws the DC mismatch off VCAL during each pulse, so VCAL stays near VHALF
+icancel vcal 0 pulse(0 0 400n 100p 100p 99.9n 200n 4)
 
 .control
 set num_threads=1
@@ -52,6 +54,8 @@ let mismatch = vector(16)
 let code = 0
 let best = 0
 let static = 0
+let ccal = 0
+let static_code = 0
 
 * read the supply
 op
@@ -82,10 +86,10 @@ op
 let static = i(vhalf) * 1e6
 echo "static_mismatch_ua = $&static"
 
-* precharge, release and pulse
+* known charge, precharge, release and pulse
 tran 50p 1210n 0 0.5n
-meas tran vknown_start find v(vcal) at=90n
-meas tran vknown_end find v(vcal) at=205n
+meas tran vknown_start find v(vcal) at=50n
+meas tran vknown_end find v(vcal) at=190n
 meas tran vcal_start find v(vcal) at=390n
 meas tran vcal_end find v(vcal) at=1200n
 let ccal = 100e-15 / (vknown_end - vknown_start)
@@ -103,21 +107,39 @@ else
 end
 
 * settling of the switched nodes at the first turn-on
-meas tran sp_low find v(xcore.xpump.sp) at=399n
-meas tran sp_high find v(xcore.xpump.sp) at=450n
-meas tran sn_high find v(xcore.xpump.sn) at=399n
-meas tran sn_low find v(xcore.xpump.sn) at=450n
+meas tran sp_low find v(xcore.xpump_sp) at=399n
+meas tran sp_high find v(xcore.xpump_sp) at=450n
+meas tran sn_high find v(xcore.xpump_sn) at=399n
+meas tran sn_low find v(xcore.xpump_sn) at=450n
 let sp10 = sp_low + 0.1 * (sp_high - sp_low)
 let sp90 = sp_low + 0.9 * (sp_high - sp_low)
 let sn90 = sn_low + 0.9 * (sn_high - sn_low)
 let sn10 = sn_low + 0.1 * (sn_high - sn_low)
-meas tran sp_t10 when v(xcore.xpump.sp) = $&sp10 rise=1
-meas tran sp_t90 when v(xcore.xpump.sp) = $&sp90 rise=1
-meas tran sn_t90 when v(xcore.xpump.sn) = $&sn90 fall=1
-meas tran sn_t10 when v(xcore.xpump.sn) = $&sn10 fall=1
+meas tran sp_t10 when v(xcore.xpump_sp) = $&sp10 rise=1
+meas tran sp_t90 when v(xcore.xpump_sp) = $&sp90 rise=1
+meas tran sn_t90 when v(xcore.xpump_sn) = $&sn90 fall=1
+meas tran sn_t10 when v(xcore.xpump_sn) = $&sn10 fall=1
 let tau_up = (sp_t90 - sp_t10) / ln(9) * 1e9
 let tau_dn = (sn_t10 - sn_t90) / ln(9) * 1e9
 echo "tau_up_switched_ns = $&tau_up"
 echo "tau_dn_switched_ns = $&tau_dn"
+
+* the same at codes 0, 8 and 15, with the DC mismatch drawn off VCAL by the bench
+foreach code 0 8 15
+  alter vcode dc = $code
+  op
+  let static_code = i(vhalf)
+  alter @icancel[pulse] = [ 0 $&static_code 400n 100p 100p 99.9n 200n 4 ]
+  tran 50p 1210n 0 0.5n
+  meas tran vcal_start find v(vcal) at=390n
+  meas tran vcal_end find v(vcal) at=1200n
+  let forced_code = (vcal_end - vcal_start) * ccal / 400e-9 * 1e6
+  let forced_code_abs = abs(forced_code)
+  let static_ua = static_code * 1e6
+  echo "static_mismatch_ua_code$code = $&static_ua"
+  echo "forced_error_abs_ua_code$code = $&forced_code_abs"
+end
+alter vcode dc = $&best
+
 .endc
 .end

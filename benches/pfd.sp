@@ -9,7 +9,7 @@ vref refs 0 pulse(0 {vdd} {tref} 100p 100p 99.9n 200n)
 rref refs refa 100
 xbref refa 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 vdiv divs divh pulse(0 {aclk} {tdiv} 100p 100p 99.9n 200n)
-vhold divh 0 pwl(0 0 50n 0 50.1n {ahold} 90n {ahold} 90.1n 0 95n 0 95.1n {ahold} 470n {ahold} 470.1n 0 700n 0 700.1n {ahold})
+vhold divh 0 pwl(0 0 50n 0 50.1n {ahold} 90n {ahold} 90.1n 0 150n 0 150.1n {ahold} 470n {ahold} 470.1n 0 700n 0 700.1n {ahold})
 rdiv divs diva 100
 xbdiv diva 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
 
@@ -31,7 +31,7 @@ xldnb 0 dnb 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=4 ad=1.74 as=2.32 pd=14.3 
 set num_threads=1
 
 * zero phase: reset pulse and edge skew
-tran 1p 32n 0 5p
+tran 1p 120n 0 5p
 meas tran upb_f when v(upb)=half fall=1
 meas tran upb_r when v(upb)=half rise=1
 meas tran dn_r when v(dn)=half rise=1
@@ -61,7 +61,7 @@ foreach lead 20p 200p 2n 5n
   let edge = 20e-9 + $lead
   alterparam tdiv = $&edge
   reset
-  tran 1p 38n 0 5p
+  tran 1p 130n 0 5p
   meas tran upb_f when v(upb)=$hv fall=1
   meas tran upb_r when v(upb)=$hv rise=1
   meas tran dn_r when v(dn)=$hv rise=1
@@ -80,7 +80,7 @@ foreach lead 20p 200p 2n 5n
   let edge = 20e-9 + $lead
   alterparam tref = $&edge
   reset
-  tran 1p 38n 0 5p
+  tran 1p 130n 0 5p
   meas tran upb_f when v(upb)=$hv fall=1
   meas tran upb_r when v(upb)=$hv rise=1
   meas tran dn_r when v(dn)=$hv rise=1
@@ -113,19 +113,21 @@ alterparam en = $vfull
 alterparam pump = 0
 
 * DIV held high: set state, reset state, then UP set through a low REF phase
+* DIV returns 90 ns after the first REF edge, once the reset of the first pair has released,
+* and the reset state is read from 85 ns after the REF edge at 260 ns, past the longest reset pulse
 alterparam aclk = 0
 alterparam ahold = $vfull
 alterparam tref = 60n
 reset
 tran 10p 720n 0 200p
-meas tran dn_set_min min v(dn) from=100n to=255n
-meas tran up_set_max max v(up) from=100n to=255n
-meas tran dn_reset_max max v(dn) from=285n to=455n
-meas tran up_reset_max max v(up) from=285n to=455n
+meas tran dn_set_min min v(dn) from=155n to=255n
+meas tran up_set_max max v(up) from=155n to=255n
+meas tran dn_reset_max max v(dn) from=345n to=455n
+meas tran up_reset_max max v(up) from=345n to=455n
 meas tran up_held_min min v(up) from=470n to=695n
 meas tran dn_held_max max v(dn) from=470n to=695n
 meas tran dn_last when v(dn)=$hv rise=1 from=695n
-meas tran a_dn_max max v(xdut.a_dn) from=285n to=455n
+meas tran a_dn_max max v(xdut.a_dn) from=345n to=455n
 let hold_ok = (dn_set_min gt 0.9 * $vfull) and (up_set_max lt 0.1 * $vfull) and (dn_reset_max lt 0.1 * $vfull) and (up_reset_max lt 0.1 * $vfull) and (up_held_min gt 0.9 * $vfull) and (dn_held_max lt 0.1 * $vfull) and (dn_last gt 0)
 echo "hold_ok = $&hold_ok"
 echo "hold_a_dn_max_v = $&a_dn_max"

@@ -10,7 +10,7 @@ from ledtrim.measure import MeasureError
 
 def circuit(code):
     """pfd driving the pump, OUT held at VDD/2, PFD_EN released after the first cycle."""
-    lines = [decks.supplies(), f".include {decks.CORE}\n"]
+    lines = [decks.supplies()]
     lines.append("xpfd REF DIV PFD_EN PUMP UP UPB DN DNB VDD 0 pfd\n")
     lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
     lines.append("vhold OUT 0 dc {vdd/2}\n")
@@ -20,13 +20,15 @@ def circuit(code):
         lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
         lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {decks.CLOCK_BUFFER}\n")
 
-    # Hold the logic pins through kit buffers
+    # Release PFD_EN through a kit buffer
     lines.append("vpfd_en_drive pfd_en_drive 0 pwl(0 0 150n 0 150.1n {vdd})\n")
     lines.append(f"xbuffer_pfd_en pfd_en_drive 0 0 VDD VDD PFD_EN {decks.BUFFER}\n")
-    lines.append(decks.buffered("pump", "PUMP", "0") + decks.buffered("cal", "CAL", "0"))
+
+    # Hold the static pins on ideal sources
+    # Their kit buffers cost a quarter of the run time and moved no cycle charge by 0.001 fC.
+    lines.append("vpump PUMP 0 dc 0\nvcal CAL 0 dc 0\n")
     for pin, level in decks.code_levels(code).items():
-        lines.append(decks.buffered(pin.lower(), pin, level))
-    lines.append("rgrid grid 0 1meg\n")
+        lines.append(f"v{pin.lower()} {pin} 0 dc {level}\n")
     return "".join(lines)
 
 
@@ -35,6 +37,7 @@ def main():
     parser.add_argument("--grid-step-ps", type=float, default=phase.GRID_STEP * 1e12,
                         help="largest time step near the clock edges")
     arguments = parser.parse_args()
+    step = arguments.grid_step_ps * 1e-12
     corner = spice.Corner()
     spice.log(f"phase bench at {corner.name}, {corner.vdd} V, {corner.temp} C, steps of {arguments.grid_step_ps} ps near edges")
 
@@ -45,17 +48,20 @@ def main():
     # Build the phase schedule
     phases = phase.schedule()
     ref, div = phase.rising_edges(phases)
+    spans = phase.windows(ref, div)
     stop = ref[-1] + phase.PERIOD / 2 + 1e-9
     stimulus = (phase.format_pwl("vref_pwl", "ref_pwl", phase.clock_pwl(ref, corner.vdd))
                 + phase.format_pwl("vdiv_pwl", "div_pwl", phase.clock_pwl(div, corner.vdd))
-                + phase.format_pwl("vgrid", "grid", phase.grid_pwl(ref, div, arguments.grid_step_ps * 1e-12)))
+                + phase.pacer(spans, step))
+    spice.log(f"{len(phases)} cycles, {len(spans)} spans of short steps")
 
     # Run one transient over every phase error
     control = "\n".join([
         ".options reltol=1e-5 chgtol=1e-18",
         ".control",
         "save i(vhold)",
-        f"tran 10p {stop:.6e} 0 0.2n",
+        f"tran 10p {stop:.9e} 0 {phase.MAX_STEP:.3e}",
+        "rusage accept rejected traniter trantime",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata charge.txt i(vhold)",
@@ -63,19 +69,35 @@ def main():
         ".end",
     ])
     deck = "* phase bench\n" + corner.preamble() + circuit(code) + stimulus + control + "\n"
-    spice.run(corner.folder, "phase", deck)
+    _, text = spice.run(corner.folder, "phase", deck)
+
+    # Check the step near every edge
+    table = measure.read_table(corner.folder / "charge.txt", ["time", "i(vhold)"])
+    largest = phase.largest_step(table["time"], spans)
+    spice.log(f"{len(table['time'])} time points, largest step near edges {largest * 1e12:.3f} ps")
+    for line in text.splitlines():
+        if line.startswith(("Accepted timepoints", "Rejected timepoints", "Transient iterations", "Transient analysis time")):
+            spice.log("  " + line.strip())
+    if largest > step * (1 + 1e-6):
+        raise MeasureError(f"a step of {largest * 1e12:.3f} ps near an edge exceeds {step * 1e12:g} ps")
 
     # Reduce to charge per cycle
-    table = measure.read_table(corner.folder / "charge.txt", ["time", "i(vhold)"])
     charges = phase.cycle_charges(table["time"], table["i(vhold)"], ref)
-    offset, repeat, points = phase.analyse(phases, charges)
-    result = measure.linearity([p for p, _ in points], [q for _, q in points], 0.0)
-    for value, charge in points:
-        spice.log(f"  {value * 1e12:8.0f} ps  {charge * 1e15:9.4f} fC")
+    analysis = phase.analyse(phases, charges)
+    result = measure.linearity([p for p, _ in analysis.points], [q for _, q in analysis.points], 0.0)
+    for value, charge in analysis.points:
+        carry = " ".join(f"{excess * 1e15:8.4f}" for excess in analysis.carry[value])
+        spice.log(f"  {value * 1e12:8.0f} ps  {charge * 1e15:9.4f} fC  carry-over {carry} fC")
 
+    print(f"time_points = {len(table['time'])}")
     print(f"best_code = {code}")
-    print(f"offset_fc = {offset * 1e15:.5f}")
-    print(f"zero_repeat_fc = {repeat * 1e15:.5f}")
+    print(f"offset_fc = {analysis.offset * 1e15:.5f}")
+    print(f"zero_repeat_fc = {analysis.repeat * 1e15:.5f}")
+    for name, value in phase.carry_figures(analysis).items():
+        print(f"{name} = {value:.5f}")
+    for value, charge in analysis.points:
+        if abs(value) == phase.MAGNITUDES[0]:
+            print(f"{phase.point_name(value)} = {charge * 1e15:.5f}")
     print(f"gain_ua = {result['gain'] * 1e6:.4f}")
     print(f"up_gain_ua = {result['up_gain'] * 1e6:.4f}")
     print(f"dn_gain_ua = {result['dn_gain'] * 1e6:.4f}")

@@ -29,6 +29,8 @@ HOST = "top_cosim"
 SOURCES = [decks.ROOT / "benches" / "top_cosim.sv", decks.ROOT / "benches" / "top_stimulus.sv",
            decks.ROOT / "rtl" / "ledtrim_cal.sv"]
 
+LOGIC_PINS = ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "PFD_EN", "STROBE", "PUMP", "PRE", "CAL")
+
 RECORDED = ["v(REF)", "v(done)", "v(mark0)", "v(mark1)", "v(VCTRL)", "v(xana.xlf.vc1)", "i(vdd)",
             "v(TRIM0)", "v(TRIM1)", "v(TRIM2)", "v(TRIM3)"]
 
@@ -43,9 +45,21 @@ def compile_host(folder):
 
 def macro():
     """Supplies, ledtrim_analog and the varactor that stands for the VCO."""
-    return [decks.supplies(), f".include {decks.CORE}", f".include {decks.ANALOG}",
+    return [decks.supplies(), f".include {decks.ANALOG}",
             "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
             VARACTOR]
+
+
+def reference_buffer():
+    return f"xclock_ref ref_drive 0 0 VBENCH VBENCH REF {decks.CLOCK_BUFFER}"
+
+
+def divider_buffer():
+    return f"xclock_div div_drive 0 0 VBENCH VBENCH DIV {decks.CLOCK_BUFFER}"
+
+
+def logic_buffers():
+    return [f"xbuffer_{pin.lower()} {pin.lower()}_a 0 0 VDD VDD {pin} {decks.BUFFER}" for pin in LOGIC_PINS]
 
 
 def circuit(corner, c1, c2):
@@ -61,7 +75,7 @@ def circuit(corner, c1, c2):
         "* REF through a real source and a kit clock buffer",
         f"vref_pwl ref_pwl 0 pulse(0 {vdd} {PERIOD / 2:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "rref_source ref_pwl ref_drive 50",
-        f"xclock_ref ref_drive 0 0 VBENCH VBENCH REF {decks.CLOCK_BUFFER}",
+        reference_buffer(),
         "",
         "* DIV at four fixed phases, one picked each cycle, through the same kind of buffer",
         *[f"vclock_{name} clock_{name} 0 pulse(0 {vdd} {PERIOD / 2 + shift:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
@@ -69,7 +83,7 @@ def circuit(corner, c1, c2):
         f"vquiet quiet 0 pulse(0 {vdd} {PERIOD / 2 + QUIET:.6e} 100p 100p 20n {PERIOD:.6e})",
         "bdiv div_mux 0 v = (" + " + ".join(f"v(select_{name})*v(clock_{name})" for name in CLOCKS) + f") / {vdd}",
         "rdiv_source div_mux div_drive 50",
-        f"xclock_div div_drive 0 0 VBENCH VBENCH DIV {decks.CLOCK_BUFFER}",
+        divider_buffer(),
         "",
         "* reset release and comparator sense",
         f"vrstn rstn 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
@@ -90,8 +104,7 @@ def circuit(corner, c1, c2):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half:.4f} t_rise=100p t_fall=100p input_load=1e-15)",
         "rdone done 0 1meg",
     ]
-    for pin in ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "PFD_EN", "STROBE", "PUMP", "PRE", "CAL"):
-        lines.append(f"xbuffer_{pin.lower()} {pin.lower()}_a 0 0 VDD VDD {pin} {decks.BUFFER}")
+    lines += logic_buffers()
     lines += [
         "",
         "* divider stimulus",
@@ -109,6 +122,33 @@ def circuit(corner, c1, c2):
         f".ic v(VCTRL)=0 v(xana.xlf.vc1)=0",
     ]
     return "\n".join(lines) + "\n"
+
+
+def best_code(corner, folder):
+    """Best trim code at VDD/2 by a DC search on the transistors of the whole-circuit run.
+
+    ngspice draws mismatch by the order of the transistor instances in a deck, so
+    the search keeps every instance of circuit() in its order and changes only the
+    sources. REF and PUMP high with PFD_EN low force UP and DN on, and S1 holds OUT
+    on VCTRL at VDD/2.
+    """
+    levels = {"PFD_EN": "0", "STROBE": "0", "PUMP": "{vdd}", "PRE": "{vdd}", "CAL": "0"}
+    lines = macro() + ["vref_drive ref_drive 0 {vdd}", reference_buffer(), "vdiv_drive div_drive 0 0", divider_buffer()]
+    lines += [f"v{pin.lower()}_a {pin.lower()}_a 0 dc {levels.get(pin, '0')}" for pin in LOGIC_PINS]
+    lines += logic_buffers() + ["vhold VCTRL 0 dc {vdd/2}"]
+    control = [".control", "save i(vhold)"]
+    for code in range(16):
+        for pin, level in decks.code_levels(code, corner.vdd).items():
+            control.append(f"alter v{pin.lower()}_a dc = {level}")
+        control += ["op", "let mismatch = i(vhold) * 1e6", f"echo \"code{code}_ua = $&mismatch\""]
+    control += [".endc", ".end"]
+    deck = "* trim code search on the whole circuit\n" + corner.preamble() + "\n".join(lines + control) + "\n"
+    found, _ = spice.run(folder, "code_search", deck)
+    missing = [code for code in range(16) if f"code{code}_ua" not in found]
+    if missing:
+        raise MeasureError(f"code search printed no mismatch for codes {missing}")
+    mismatches = [found[f"code{code}_ua"] for code in range(16)]
+    return measure.best_code(mismatches), mismatches
 
 
 def vctrl_capacitance(corner, folder):
@@ -132,19 +172,32 @@ def vctrl_capacitance(corner, folder):
     return found["vctrl_pf"] * 1e-12
 
 
+def capacitances(corner, folder):
+    """C1, C2 and all the capacitance at VCTRL at the corner, and the read-back error of a known charge."""
+    c1, c2 = filter.capacitances(corner, folder)
+    readback = filter.readback_error_pct(corner, folder, c1, c2)
+    node = vctrl_capacitance(corner, folder)
+    spice.log(f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, all of VCTRL {node * 1e12:.3f} pF, read-back error {readback:.3f} %")
+    return c1, c2, node, readback
+
+
+def print_capacitances(c1, c2, node, readback):
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vctrl_node_pf = {node * 1e12:.4f}")
+    print(f"filter_readback_error_pct = {readback:.4f}")
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
     spice.log(f"top bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
 
     # Measure the loop-filter capacitors and check the charge read-back
-    c1, c2 = filter.capacitances(corner, folder)
-    readback = filter.readback_error_pct(corner, folder, c1, c2)
-    node = vctrl_capacitance(corner, folder)
-    spice.log(f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, all of VCTRL {node * 1e12:.3f} pF, read-back error {readback:.3f} %")
+    c1, c2, node, readback = capacitances(corner, folder)
 
     # Find the best code by DC search
-    best, mismatches = decks.best_code(corner, folder)
+    best, mismatches = best_code(corner, folder)
     spice.log(f"best code {best} ({mismatches[best]:.3f} uA)")
 
     # Run calibration, bring-up, the 2 ns cycles and the locked cycles
@@ -168,10 +221,7 @@ def main():
     # Sweep the core at the calibrated code
     window = calibrated_window(corner, folder, figures["calibrated_code"])
 
-    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    print(f"vctrl_node_pf = {node * 1e12:.4f}")
-    print(f"filter_readback_error_pct = {readback:.4f}")
+    print_capacitances(c1, c2, node, readback)
     print(f"best_code = {best}")
     print(f"code_error_lsb = {abs(figures['calibrated_code'] - best)}")
     for name, value in figures.items():

@@ -77,14 +77,96 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The four drawn cells of the core are checked and extracted apart, while ledtrim_core stays SPICE. A bias line left open or two TRIM wires swapped between cells would pass every check, and the wiring between cells would be missing from the extracted rows.
      - high
      - ledtrim_core is drawn as one cell with shared common-centroid mirror arrays (the DAC slices interdigitated with the UP sources), with one analog configuration for DRC, LVS and extraction of the whole core, and that extracted netlist is used in every bench.
-     - The layout is not built yet; it stands in signoff/pending.
-     - Not built yet.
+     - signoff/ledtrim_core.toml (DRC in KLayout and Magic, LVS, capacitance extraction, row core_mismatch_window at tt, slow and fast); every bench of signoff/ledtrim.toml simulates the extracted core.
+     - ``signoff run signoff/ledtrim_core.toml``: DRC clean, LVS matched, core_mismatch_window met. The cell is one Magic script, ``layout/ledtrim_core.tcl`` (``doc/layout.rst``).
    * - 12
      - When a source switch closes, the forming channel kicks the mirror gate lines, and the reference leg needs about 5 ns to restore them. UP and DN were estimated to differ by about 40 fC per calibration pulse.
      - high
      - Each mirror gate line carries a matching source device switched in antiphase (by UP or DNB) into a dummy load, and VBP and VBN carry 6 pF, VCP and VCN 1 pF.
      - Bench forced_pulse, row calibration_pulse_error.
      - forced_pulse: +1.36 uA before any fix, -0.039 uA now (``failures/gate_line_kick.rst``). The kick was larger than estimated (VBP up 90 mV, VBN down 120 mV).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists, logs and waveforms after a full sign-off of the schematic at the five corners. Rows 13 to 22 are its findings. Figures marked extracted come from the drawn core, the others from the schematic leaves, and every one names its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 23 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 13
+     - The sense NMOS of comp_charge was in saturation (Vds 0.75 V against Vdsat 0.73 V at OUT = 1.4 V, tt) and nearly off below 0.5 V.
+     - medium
+     - An NMOS cascode on VCN holds the sensor drain near 0.15 V, and the mirror ratio is 1/68 (``failures/charge-sensor-saturation.rst``).
+     - Bench margins prints the sensor's Vds - Vdsat at both edges (row sense_triode) and the spread with and without the compensators from a second core without them; pump_dc prints the spread of the extracted core.
+     - margins: -254 to -719 mV at VDD - 0.4 V over the five corners and three temperatures. pump_dc, extracted, tt: spread 0.030, 0.017 and 0.033 uA at -40, 27 and 125 C; margins at tt without the compensators 0.11 to 0.15 uA.
+   * - 14
+     - The UP source kept 0.16 mV above Vdsat at fs, -40 C, and the DN source 26 mV at fast, 125 C.
+     - medium
+     - The VCP and VCN diodes take the length and finger width of their cascodes, and their currents set the split (``failures/cascode-bias-tracking.rst``).
+     - Bench margins, row stack_margin (at least 40 mV) at -40, 27 and 125 C at every corner.
+     - margins: at least 48.6 mV (UP source, fs, -40 C).
+   * - 15
+     - S1 read 7.5 kohm at 1.02 V at slow, and its 1 nA leakage bound was not derived.
+     - medium
+     - A standard NMOS beside a low-threshold PMOS; the leakage bound is a tenth of the 60 fC that decides a bit over its 1.2 us, 5 nA (``failures/s1-dead-band-cold.rst``).
+     - Bench s1, rows s1_resistance (at most 400 ohm, every corner and temperature) and s1_leakage (at most 5 nA at fast).
+     - s1: at most 388 ohm (slow, -40 C), 4.05 nA at fast, 9.8 nA at fs (printed).
+   * - 16
+     - The calibration threshold was 0.67 LSB at tt, 0.37 at fast and 1.07 at sf, and the four-pulse error moved with the code.
+     - medium
+     - Half an LSB from two PMOS unit fingers in series, off while CAL is high; the DAC slices are steered between XP and the UP copy, so they have no tails (``failures/half-lsb-tracking.rst``).
+     - pump_dc row half_lsb (within 0.02 uA); forced_pulse rows pulse_error_code0, code8 and code15.
+     - pump_dc, extracted: within 0.016 uA at every corner and temperature. forced_pulse, schematic, tt: -0.054, -0.044 and -0.052 uA at codes 0, 8 and 15; on the extracted core the corners still spread (row 17).
+   * - 17
+     - The tail balance moves about 2.6 nA per fF on SP, and SP, SN and the slice nodes had no wire-load estimate.
+     - medium
+     - Slice nodes no longer switch; SP and SN carry their extracted wiring; the DN capacitor was rebalanced on the extracted core. Three attempts are recorded in ``failures/calibration-pulse-error.rst``.
+     - Bench forced_pulse on the extracted core, rows calibration_pulse_error and pulse_error_code0, 8 and 15.
+     - Open. forced_pulse, extracted: -0.015 (tt), -0.155 (slow), +0.241 (fast), +0.008 (sf) and +0.173 uA (fs). The rows stand in signoff/pending with the three attempts.
+   * - 18
+     - The untrimmed spread was 0.53 uA at one sigma against 0.4 planned, 70 % of it from the unsized reference legs XM9 and XM12.
+     - low
+     - XM9 is 83 unit fingers (the UP side at mid-scale) and XM12 matches the DN source (eight 6/1.2 um fingers); XM1 and XM2 are 6/4.8 um pairs (``failures/reference-mirror-drain.rst``).
+     - The 30-seed mismatch run of pump_dc prints the untrimmed spread and the pump current error at VDD/2 of each seed.
+     - See the results table of the README for the sign-off run.
+   * - 19
+     - The first forced pulse of each bit started on the REF edge on which PRE fell.
+     - low
+     - PRE now falls on the falling REF edge inside the precharge cycle, 100 ns before the first pulse (``failures/precharge-overlap.rst``); forced_pulse drops PRE on the same schedule.
+     - ``make rtl-test``; cosim_smoke rows cosim_precharge_lead (at least 90 ns) and cosim_precharge_edge (at most 1 ns).
+     - rtl-test: 8420 passed, 0 failed. cosim_smoke at tt: PRE falls 99.6 ns before each first pulse, within 0.06 ns of PUMP.
+   * - 20
+     - Calibration had only been run near mid-scale.
+     - medium
+     - ``make calibration-seeds`` runs the top bench at the most extreme seeds of the fixed-seed run at tt and sf (``runs/README.md``).
+     - ``runs/calibration_seeds.md``.
+     - See ``runs/calibration_seeds.md``. No seed of the 30 has a best code near 1 or 14.
+   * - 21
+     - The phase bench's 0.01 fC self-check failed on the pump's real carry-over, not on the simulator.
+     - low
+     - The check is taken on zero cycles beyond the carry-over, and the carry-over after 5 ns of either sign is printed.
+     - Bench phase, row phase_zero_repeat.
+     - See the README's results.
+   * - 22
+     - The full sign-off took 33 minutes on 8 cores.
+     - low
+     - A shorter phase schedule; the drawn core is simulated with its parallel fingers merged (``failures/extracted-core-speed.rst``); mismatch samples of pump_dc stop after the code search.
+     - The CI run, timed.
+     - See the README.
+   * - 23
+     - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
+     - high
+     - The reset delay inverters are 4 um long (reset pulse 28 ns at tt), which evens out the UP and DN gains; the small-phase excess is still open (``failures/extracted-up-turn-on.rst``).
+     - Bench phase on the extracted core, row charge_linearity.
+     - Open, listed in signoff/pending: 12.9 % at tt and 14.6 % at fast (shortened schedule, 4 um delay).
 
 Findings from the first runs
 ----------------------------

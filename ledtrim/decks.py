@@ -5,7 +5,6 @@ import pathlib
 from ledtrim import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORE = ROOT / "spice" / "ledtrim_core.spice"
 ANALOG = ROOT / "spice" / "ledtrim_analog.spice"
 TRIM = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -38,7 +37,7 @@ def code_levels(code, vdd="{vdd}"):
 
 def core_at_mid(cal=0):
     """ledtrim_core with UP and DN held on and OUT held at VDD/2, TRIM on buffered sources."""
-    lines = [supplies(), f".include {CORE}\n"]
+    lines = [supplies()]
     lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
     lines.append(buffered("upb", "UPB", "0") + buffered("up", "UP", "{vdd}"))
     lines.append(buffered("dn", "DN", "{vdd}") + buffered("dnb", "DNB", "0"))

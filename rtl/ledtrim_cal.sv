@@ -20,6 +20,8 @@ module ledtrim_cal (
 
   logic [1:0] reset_sync;
   logic       run_rstn;
+  logic       precharge;
+  logic       precharge_over;
   logic       active;
   logic [1:0] bit_index;
   logic [2:0] phase;
@@ -38,7 +40,7 @@ module ledtrim_cal (
       active    <= 1'b0;
       done      <= 1'b0;
       cal       <= 1'b1;
-      pre       <= 1'b1;
+      precharge <= 1'b1;
       strobe    <= 1'b0;
       pfd_en    <= 1'b0;
       trim      <= 4'b0000;
@@ -51,8 +53,8 @@ module ledtrim_cal (
     end else if (active) begin
       case (phase)
         PRECHARGE: begin
-          pre   <= 1'b0;
-          phase <= phase + 3'd1;
+          precharge <= 1'b0;
+          phase     <= phase + 3'd1;
         end
 
         LAST_PULSE: begin
@@ -62,7 +64,7 @@ module ledtrim_cal (
 
         DECIDE: begin
           strobe          <= 1'b0;
-          pre             <= 1'b1;
+          precharge       <= 1'b1;
           phase           <= PRECHARGE;
           trim[bit_index] <= !cmp;
           if (bit_index == 2'd0) begin
@@ -83,8 +85,18 @@ module ledtrim_cal (
 
   // Change PUMP on the falling edge of REF so that each forced pulse is a whole high phase
   always_ff @(negedge clk or negedge run_rstn) begin
-    if (!run_rstn) pump <= 1'b0;
-    else pump <= active && (phase < LAST_PULSE);
+    if (!run_rstn) begin
+      pump           <= 1'b0;
+      precharge_over <= 1'b0;
+    end else begin
+      pump           <= active && (phase < LAST_PULSE);
+      precharge_over <= active && (phase == PRECHARGE);
+    end
   end
+
+  // End the precharge on the falling edge that raises PUMP, so that S3 and S3R are open
+  // half a cycle before the first forced pulse. Only one of the two registers changes on
+  // any edge, so PRE has no runt pulse.
+  assign pre = precharge && !precharge_over;
 
 endmodule

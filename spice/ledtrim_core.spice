@@ -3,13 +3,13 @@
 .subckt ledtrim_core IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS
 
 * bias, UP and DN branches
-xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN OUT VDD VSS cp_core
+xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN XPD OUT VDD VSS cp_core
 
-* trim slices
-xtrim UPB DN CAL TRIM0 TRIM1 TRIM2 TRIM3 VBP VBN XP XN VDD VSS trim_dac
+* trim slices, steered between XP and the UP copy
+xtrim UPB UP CAL TRIM0 TRIM1 TRIM2 TRIM3 VBP XP XPD VDD VSS trim_dac
 
 * control-voltage compensators
-xcharge OUT UPB XP VDD VSS comp_charge
+xcharge OUT UPB XP VCN VDD VSS comp_charge
 xdischarge OUT DN XN VDD VSS comp_discharge
 
 * wire load estimate
@@ -20,6 +20,7 @@ cw_vbn VBN VSS 5f
 cw_vcn VCN VSS 4f
 cw_xp XP VSS 3f
 cw_xn XN VSS 3f
+cw_xpd XPD VSS 3f
 cw_upb UPB VSS 4f
 cw_dn DN VSS 4f
 cw_up UP VSS 4f

@@ -32,11 +32,11 @@ C {lab_pin.sym} 20 -510 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=CALB}
 C {lab_pin.sym} 20 -450 0 0 {name=l3 lab=VCTRL}
 C {lab_pin.sym} 20 -480 0 0 {name=l4 lab=VSS}
-T {40/0.15, with M2 at most 322 ohm at ss 1.62 V 125 C} 60 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M2
-L=0.15
-W=80
-nf=8
+T {40/0.15, regular threshold, leaks 0.4 nA at ff 1.98 V 125 C with VCTRL at 0 V} 60 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -380 0 0 {name=M2
+L=0.35
+W=176
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,14 +44,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -410 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} -20 -380 0 0 {name=l6 lab=CAL}
 C {lab_pin.sym} 20 -350 0 0 {name=l7 lab=VCTRL}
 C {lab_pin.sym} 20 -380 0 0 {name=l8 lab=VDD}
-T {80/0.15, twice M1 for the PMOS mobility} 60 -400 0 0 0.2 0.2 {}
+T {176/0.35 LVT, keeps S1 under 400 ohm at ss 1.62 V -40 C mid-rail, 4.1 nA off at ff 1.98 V 125 C} 60 -400 0 0 0.2 0.2 {}
 T {S2, calibration path, closed while CAL is high} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -220 0 0 {name=M3
 L=0.35

@@ -18,11 +18,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=G}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=OUT}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {sense, 1.7 uA at 1.4 V, off below 0.5 V} 60 -60 0 0 0.2 0.2 {}
+T {sense, in triode above 0.7 V, 0.5 uA at VDD - 0.4 V} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
 L=0.15
 W=16.8
@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {replica of the output switch, 40 times} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3
 L=2
-W=20
+W=34
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=R}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=G}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {mirror reference, 40 times the output} 860 -60 0 0 0.2 0.2 {}
+T {mirror reference, 68 times the output} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
 L=0.15
 W=0.42
@@ -98,9 +98,29 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=S}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=XP}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
-T {output, 1/40 of the sense current} 1660 -60 0 0 0.2 0.2 {}
+T {output, 1/68 of the sense current} 1660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6
+L=0.5
+W=3
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=G}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VCN}
+C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=SD}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
+T {cascode on VCN, holds the sense drain near 0.15 V} 2060 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=OUT}
 C {ipin.sym} -300 -140 0 0 {name=p2 lab=UPB}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=XP}
+C {ipin.sym} -300 -300 0 0 {name=p6 lab=VCN}
 C {iopin.sym} -300 -220 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -260 0 0 {name=p5 lab=VSS}

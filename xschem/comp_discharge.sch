@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {sense, 3.3 uA at 0.4 V, off above 0.8 V} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
 L=2
-W=20
+W=24
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=G}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=R}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {mirror reference, 40 times the output} 460 -60 0 0 0.2 0.2 {}
+T {mirror reference, 48 times the output} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3
 L=0.15
 W=16.8

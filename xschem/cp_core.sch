@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=1.2
+L=4.8
 W=12
 nf=2
 mult=1
@@ -22,9 +22,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {10 uA diode, density of the DN source} 60 -60 0 0 0.2 0.2 {}
+T {10 uA diode, two 6/4.8 fingers, 58 um2, long so that the VBP drain swing moves it under 1.3 %} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
-L=1.2
+L=4.8
 W=12
 nf=2
 mult=1
@@ -41,10 +41,10 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VBP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {10 uA into the VBP reference leg} 460 -60 0 0 0.2 0.2 {}
+T {10 uA into the VBP reference leg, matches M1} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3
-L=1.2
-W=3
+L=4.8
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,10 +60,10 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VCP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {2.5 uA into the VCP diode} 860 -60 0 0 0.2 0.2 {}
+T {5.8 uA into the VCP diode, sets the UP source and cascode split, same length as M1} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
-L=0.8
-W=0.42
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VCP}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VCP}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-T {diode, puts XP 170 mV below VDD at tt} 1260 -60 0 0 0.2 0.2 {}
+T {diode at the UP cascode length and finger width, so VCP tracks it over process} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5
 L=0.15
 W=8
@@ -121,7 +121,7 @@ T {VBP reference, 33 unit fingers of 1.1 um} 2060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M7
 L=0.5
 W=16
-nf=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,11 +136,11 @@ C {lab_pin.sym} 20 270 0 1 {name=l25 lab=QA}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 20 330 0 1 {name=l27 lab=VBP}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VDD}
-T {cascode at UP cascode density} 60 240 0 0 0.2 0.2 {}
+T {cascode at UP cascode density, 1 um fingers} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M8
 L=0.15
-W=8
-nf=2
+W=22
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,11 +155,11 @@ C {lab_pin.sym} 420 270 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 420 330 0 1 {name=l31 lab=SB}
 C {lab_pin.sym} 420 300 0 1 {name=l32 lab=VDD}
-T {replica of the UP switch at 10 uA} 460 240 0 0 0.2 0.2 {}
+T {replica of the UP switch at 25 uA} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M9
 L=1.3
-W=36.3
-nf=33
+W=91.3
+nf=83
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -174,11 +174,11 @@ C {lab_pin.sym} 820 270 0 1 {name=l33 lab=SB}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 820 330 0 1 {name=l35 lab=QB}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VDD}
-T {10 uA into the VBN leg, 33 unit fingers} 860 240 0 0 0.2 0.2 {}
+T {25 uA into the VBN leg, 83 unit fingers, 119 um2 for the DN mismatch} 860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10
 L=0.5
-W=16
-nf=2
+W=44
+nf=44
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,11 +193,11 @@ C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=QB}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=VCP}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VDD}
-T {cascode at UP cascode density} 1260 240 0 0 0.2 0.2 {}
+T {cascode at UP cascode density, 1 um fingers} 1260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M11
 L=0.5
-W=6
-nf=1
+W=15
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,11 +212,11 @@ C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=VBN}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=VCN}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=QN}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
-T {cascode at DN cascode density} 1660 240 0 0 0.2 0.2 {}
+T {cascode at DN cascode density, 0.5 um fingers} 1660 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M12
 L=1.2
-W=12
-nf=2
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,10 +231,10 @@ C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=QN}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=VBN}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=SN0}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=VSS}
-T {VBN reference, DN source density} 2060 240 0 0 0.2 0.2 {}
+T {VBN reference, same fingers as the DN source} 2060 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13
 L=0.15
-W=1.6
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,11 +250,11 @@ C {lab_pin.sym} 20 570 0 1 {name=l49 lab=SN0}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
-T {replica of the DN switch at 10 uA} 60 540 0 0 0.2 0.2 {}
+T {replica of the DN switch at 25 uA} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M14
 L=1.3
-W=8.8
-nf=8
+W=25.3
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,10 +269,10 @@ C {lab_pin.sym} 420 570 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=VBP}
 C {lab_pin.sym} 420 630 0 1 {name=l55 lab=VCN}
 C {lab_pin.sym} 420 600 0 1 {name=l56 lab=VDD}
-T {2.4 uA into the VCN diode, 8 unit fingers} 460 540 0 0 0.2 0.2 {}
+T {about 8 uA into the VCN diode, 23 unit fingers, sets the DN source and cascode split} 460 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M15
-L=1.5
-W=0.42
+L=0.5
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l57 lab=VCN}
 C {lab_pin.sym} 780 600 0 0 {name=l58 lab=VCN}
 C {lab_pin.sym} 820 630 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=l60 lab=VSS}
-T {diode, puts XN 150 mV above VSS at tt} 860 540 0 0 0.2 0.2 {}
+T {diode at the DN cascode length and finger width, so VCN tracks it over process} 860 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M16
 L=0.15
 W=20
@@ -330,7 +330,7 @@ T {75 unit fingers for 22.75 uA, 107 um2 for 1.2 uA 3-sigma} 1660 540 0 0 0.2 0.
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=M18
 L=0.5
 W=40
-nf=4
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -345,11 +345,11 @@ C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=XP}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=VCP}
 C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=OUT}
 C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=VDD}
-T {cascode, Vdsat under 150 mV} 2060 540 0 0 0.2 0.2 {}
+T {cascode, 1 um fingers to match the VCP diode} 2060 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M19
 L=0.5
 W=15
-nf=2
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,11 +364,11 @@ C {lab_pin.sym} 20 870 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=VCN}
 C {lab_pin.sym} 20 930 0 1 {name=l75 lab=XN}
 C {lab_pin.sym} 20 900 0 1 {name=l76 lab=VSS}
-T {cascode, Vdsat under 150 mV} 60 840 0 0 0.2 0.2 {}
+T {cascode, 0.5 um fingers to match the VCN diode} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M20
 L=1.2
-W=30
-nf=5
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,7 +383,7 @@ C {lab_pin.sym} 420 870 0 1 {name=l77 lab=XN}
 C {lab_pin.sym} 380 900 0 0 {name=l78 lab=VBN}
 C {lab_pin.sym} 420 930 0 1 {name=l79 lab=SN}
 C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
-T {25 uA, 36 um2 for 1.2 uA 3-sigma, 6 um fingers} 460 840 0 0 0.2 0.2 {}
+T {25 uA, 8 unit fingers of 6 um, 58 um2 for the DN mismatch} 460 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M21
 L=0.15
 W=4
@@ -403,10 +403,10 @@ C {lab_pin.sym} 780 900 0 0 {name=l82 lab=DN}
 C {lab_pin.sym} 820 930 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 900 0 1 {name=l84 lab=VSS}
 T {DN switch, under 10 mV at 1.62 V 125 C} 860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C1 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l85 lab=SN}
 C {lab_pin.sym} 1200 930 0 0 {name=l86 lab=VSS}
-T {360 fF, matches the DN tail charge to the UP tail} 1260 840 0 0 0.2 0.2 {}
+T {600 fF, balances the DN tail against the UP tail with the drawn SP and SN wiring} 1260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M22
 L=0.15
 W=20
@@ -448,7 +448,7 @@ T {copy of the UP source, returns its gate charge} 2060 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M26
 L=0.5
 W=40
-nf=4
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -467,7 +467,7 @@ T {copy of the UP cascode} 60 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M27
 L=0.5
 W=15
-nf=2
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -485,8 +485,8 @@ C {lab_pin.sym} 420 1200 0 1 {name=l102 lab=VSS}
 T {copy of the DN cascode} 460 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M24
 L=1.2
-W=30
-nf=5
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -521,7 +521,7 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l108 lab=DNB}
 C {lab_pin.sym} 1220 1230 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l110 lab=VSS}
 T {copy of the DN switch, on while DN is off} 1260 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C2 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l111 lab=SND}
 C {lab_pin.sym} 1600 1230 0 0 {name=l112 lab=VSS}
 T {copy of C1} 1660 1140 0 0 0.2 0.2 {}
@@ -541,6 +541,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=C6 model=cap_mim_m3_1 W=22.
 C {lab_pin.sym} 800 1470 0 0 {name=l119 lab=VCN}
 C {lab_pin.sym} 800 1530 0 0 {name=l120 lab=VSS}
 T {1 pF, holds VCN against cascode channel charge} 860 1440 0 0 0.2 0.2 {}
+C {capa.sym} 3000 1440 0 0 {name=CWSP m=1 value=337f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3000 1410 0 0 {name=l121 lab=SP}
+C {lab_pin.sym} 3000 1470 0 0 {name=l122 lab=VSS}
+T {wire load of SP as extracted from the drawn array, dropped for LVS} 3060 1380 0 0 0.2 0.2 {}
+C {capa.sym} 3400 1440 0 0 {name=CWSN m=1 value=151f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3400 1410 0 0 {name=l123 lab=SN}
+C {lab_pin.sym} 3400 1470 0 0 {name=l124 lab=VSS}
+T {wire load of SN as extracted from the drawn array, dropped for LVS} 3460 1380 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -300 -140 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -300 -180 0 0 {name=p3 lab=DN}
@@ -552,6 +560,7 @@ C {opin.sym} -300 -380 0 0 {name=p8 lab=VBN}
 C {opin.sym} -300 -420 0 0 {name=p9 lab=VCN}
 C {iopin.sym} -300 -460 0 0 {name=p10 lab=XP}
 C {iopin.sym} -300 -500 0 0 {name=p11 lab=XN}
+C {iopin.sym} -300 -660 0 0 {name=p15 lab=XPD}
 C {iopin.sym} -300 -540 0 0 {name=p12 lab=OUT}
 C {iopin.sym} -300 -580 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 -620 0 0 {name=p14 lab=VSS}

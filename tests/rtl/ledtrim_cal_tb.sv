@@ -23,6 +23,16 @@ module ledtrim_cal_tb;
   int         cycles = 0;
   bit         counting = 1'b0;
   realtime    last_fall = 0.0;
+  realtime    last_rise = 0.0;
+  realtime    pre_fell = 0.0;
+  realtime    pre_rose = 0.0;
+  realtime    pump_rose = 0.0;
+  realtime    pfd_en_rose = 0.0;
+  realtime    cal_fell = 0.0;
+  realtime    done_edge = 0.0;
+  int         pre_falls = 0;
+  int         pre_rises = 0;
+  bit         first_pulse = 1'b0;
   int         seed = 17;
   real        offset;
 
@@ -53,7 +63,7 @@ module ledtrim_cal_tb;
   // Model Ccal against Cref, with the half-LSB DN slice on during the forced pulses
   always @(negedge pre) vcal_mv = 0.0;
 
-  // Sample at the end of each REF high phase, since PRE falls on the edge that starts the first pulse
+  // Sample at the end of each REF high phase
   always @(negedge clk) begin
     if (pump && !pre) begin
       vcal_mv = vcal_mv + (trim - offset_lsb - 0.5) * LSB_MV / 4.0;
@@ -76,6 +86,50 @@ module ledtrim_cal_tb;
   always @(negedge pre) pulses = 0;
 
   always @(negedge clk) last_fall = $realtime;
+
+  always @(posedge clk) last_rise = $realtime;
+
+  // Check that PRE falls on the falling REF edge that raises PUMP, after at least half a cycle high
+  always @(negedge pre) begin
+    pre_fell = $realtime;
+    if (counting) begin
+      pre_falls++;
+      first_pulse = 1'b1;
+      check(clk == 1'b0 && $realtime - last_fall < 1.0, "PRE falls on a falling REF edge");
+      check($realtime - pre_rose >= PERIOD / 2 - 0.001, $sformatf("precharge of %0.1f ns", $realtime - pre_rose));
+    end
+  end
+
+  always @(posedge pump) pump_rose = $realtime;
+
+  // Check that the first forced pulse of each bit starts half a cycle after PRE falls
+  always @(posedge clk) begin
+    if (counting && first_pulse) begin
+      first_pulse = 1'b0;
+      check(pump && !pre, "first forced pulse on the REF edge after PRE falls");
+      check($realtime - pre_fell > PERIOD / 2 - 0.001 && $realtime - pre_fell < PERIOD / 2 + 0.001,
+            $sformatf("PRE falls %0.3f ns before the first forced pulse", $realtime - pre_fell));
+      check(pump_rose == pre_fell, "PUMP rises on the edge on which PRE falls");
+    end
+  end
+
+  // Check that PRE rises only on a rising REF edge
+  always @(posedge pre) begin
+    pre_rose = $realtime;
+    if (counting) begin
+      pre_rises++;
+      check(clk == 1'b1 && $realtime - last_rise < 1.0, "PRE rises on a rising REF edge");
+    end
+  end
+
+  always @(posedge pfd_en) pfd_en_rose = $realtime;
+
+  always @(negedge cal) cal_fell = $realtime;
+
+  always @(posedge done) begin
+    done_edge = $realtime;
+    check(clk == 1'b1 && $realtime - last_rise < 1.0, "DONE rises on a rising REF edge");
+  end
 
   // Check that no pulse is forced while the capacitors precharge or the comparator decides
   always @(negedge clk) if (counting && pump && (pre || strobe)) check(1'b0, "forced pulse outside cycles 2 to 5");
@@ -106,6 +160,9 @@ module ledtrim_cal_tb;
     @(posedge clk);
     #(release_ns);
     cycles = 0;
+    pre_falls = 0;
+    pre_rises = 0;
+    first_pulse = 1'b0;
     counting = 1'b1;
     rstn = 1'b1;
 
@@ -113,15 +170,20 @@ module ledtrim_cal_tb;
       @(posedge clk);
       if (done) break;
     end
+
+    // Keep watching PRE for four cycles after DONE
+    repeat (4) @(negedge clk);
     #1;
     counting = 1'b0;
 
     check(done, "DONE within 64 cycles");
     check(cycles <= PLAN_CYCLES, $sformatf("search in %0d cycles, plan %0d", cycles, PLAN_CYCLES));
     check(trim == expected, $sformatf("offset %0.2f LSB gives code %0d, expected %0d", offset, trim, expected));
+    check(cal_fell == done_edge && pre_rose == done_edge && pfd_en_rose == done_edge,
+          "CAL, PRE and PFD_EN on the REF edge of DONE");
+    check(pre_falls == 4 && pre_rises == 4, $sformatf("PRE fell %0d and rose %0d times, once a bit", pre_falls, pre_rises));
 
     // Check the state held after the search
-    repeat (4) @(negedge clk);
     check(!cal && pre && pfd_en && done && !pump && !strobe, "held state after DONE");
     check(trim == expected, "code held after DONE");
   endtask

@@ -55,10 +55,10 @@ Other figures of the same run: UP and DN gains of the phase bench 24.4 and 25.1 
 
 ## Quick start
 
-You need the machine's SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and the sign-off command `signoff`. Two commands do everything on a fresh machine, each installing the Python packages it needs first:
+You need the machine's SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog and the sign-off command `signoff`. Two commands do everything on a fresh machine, each installing the Python packages it needs first:
 
 ```
-make signoff    # build the netlists and the logic, then sign off every configuration in signoff/
+make signoff    # build the netlists, the logic and the drawn core, then sign off every configuration in signoff/
 make test       # build, run the measurement tests and the logic testbench
 ```
 
@@ -67,21 +67,25 @@ make test       # build, run the measurement tests and the logic testbench
 While designing you run one bench at one corner, for example:
 
 ```
-signoff sim signoff/ledtrim.toml pump_dc --corner tt
+signoff sim signoff/ledtrim.toml pump_dc --corner tt --samples 0
 ```
+
+Longer records are make targets whose results are committed: `make crossed` (blocks at the crossed corners, `doc/crossed_corners.rst`), `make calibration-seeds` (`runs/calibration_seeds.md`), `make mismatch-codes` (`runs/mismatch_codes.md`), `make phase-halved` (the phase bench with its step halved) and `make layout-picture`.
 
 ## Design
 
 The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (about 8 ns at tt), which outlasts the turn-on of both branches, so the detector has no dead zone.
 
-The charge compensator (comp_charge) senses OUT with a long NMOS whose current grows with OUT and is mirrored into the UP branch, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Every DAC slice and compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off.
+The charge compensator (comp_charge) senses OUT with a long NMOS in triode, whose drain a cascode on VCN holds near 0.15 V, so its current grows linearly with OUT. The current is mirrored into the UP branch at 1/68, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Each compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off.
+
+The cascode biases VCP and VCN come from diodes with the length and finger width of their cascodes, so they track the cascodes over process, and every source and cascode keeps at least 40 mV above Vdsat at both window edges. The trim DAC slices are unit fingers of the UP source array. They conduct all the time and are steered into the UP branch while UP is on and into the UP copy while UP is off, so their source nodes never move and add no charge after the pulse. A half-LSB slice of two unit fingers in series adds to UP in operation and is off while CAL is high, so a bit is kept while I_UP - I_DN is below half an LSB and the search ends on the nearest code.
 
 Releasing RSTN starts the calibration. ledtrim_cal holds the PFD in reset, puts OUT on the 2 pF capacitor Ccal and searches the trim code from the MSB down, six REF cycles a bit:
 
 | Cycle | Action |
 |---|---|
-| 1 | PRE high, Ccal and the matched Cref charge to VHALF |
-| 2 to 5 | PUMP high, UP and DN on together while REF is high, with a 0.15 uA DN slice |
+| 1 | PRE high, Ccal and the matched Cref charge to VHALF; PRE falls on the falling REF edge, 100 ns before the first pulse |
+| 2 to 5 | PUMP high, UP and DN on together while REF is high, with the half-LSB slice off |
 | 6 | STROBE high, the comparator reads VCAL against VREF, the bit is kept if VCAL fell |
 
 The search ends after 27 REF cycles, then the code is held, S1 closes and DONE rises.
@@ -105,13 +109,13 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 |---|---|---|
 | pfd | xschem | TSPC PFD with delayed reset, PUMP forcing gate, switch drivers |
 | cp_core | xschem | bias mirrors from IREF, cascoded source-switched UP and DN branches, antiphase copies |
-| trim_dac | xschem | four binary UP slices of 0.3 uA, the 0.15 uA DN slice used in calibration |
-| comp_charge, comp_discharge | xschem | control-voltage compensators |
+| trim_dac | xschem | four binary UP slices of 0.3 uA steered between the UP branch and its copy, the half-LSB slice that is off in calibration |
+| comp_charge, comp_discharge | xschem | control-voltage compensators, the charge compensator's sensor in triode behind a cascode |
 | comparator | xschem | StrongARM latch and NOR latch, clocked by STROBE |
-| cal_route | xschem | S1, S2, S3, S3R, Ccal and Cref (2 pF cap_mim_m3_1 each) |
+| cal_route | xschem | S1 (standard NMOS, low-threshold PMOS), S2, S3, S3R, Ccal and Cref (2 pF cap_mim_m3_1 each) |
 | vhalf | xschem | res_high_po divider with MIM decoupling |
 | loop_filter | xschem | R1 200 kohm (res_high_po) with C1 20 pF, C2 1.5 pF (cap_mim_m3_1) |
-| ledtrim_core | SPICE | cp_core, trim_dac and both compensators, the core to be drawn |
+| ledtrim_core | SPICE, drawn | cp_core, trim_dac and both compensators, drawn as one Magic cell by `layout/ledtrim_core.tcl` and simulated extracted |
 | ledtrim_analog | SPICE | every analog block with estimated wire loads |
 | ledtrim_cal | SystemVerilog | calibration state machine |
 
@@ -119,10 +123,13 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 
 | Bench | What it measures |
 |---|---|
-| pump_dc | UP, DN and net current of the core with VCTRL held from 0.4 V to VDD - 0.4 V in 20 mV steps, best code at VDD/2, DAC LSB and span, stack margins |
+| pump_dc | UP, DN and net current of the extracted core with VCTRL held from 0.4 V to VDD - 0.4 V in 20 mV steps, best code at VDD/2, DAC LSB and span, the half-LSB slice; a mismatch sample stops after the code search and the current at VDD/2 |
+| margins | the core built from its schematic leaves: Vds - Vdsat of every source and cascode at both edges, the charge compensator's sensor region, the spread of I_UP - I_DN with and without the compensators |
+| s1 | S1 on-resistance over the window and its leakage with S1 open |
+| core_dc | the extracted core alone, in `signoff/ledtrim_core.toml` |
 | phase | charge per cycle of pfd and core with OUT held at VDD/2, from 20 ps to 5 ns of either sign in one transient |
 | top | ledtrim_analog with ledtrim_cal through d_cosim from reset: calibration, VCTRL brought to VDD/2, 8 cycles at +2 ns and 8 at -2 ns, power over 10 locked cycles, the window at the calibrated code |
-| forced_pulse | four forced calibration pulses on Ccal against the DC mismatch |
+| forced_pulse | four forced calibration pulses on Ccal against the DC mismatch, at the best code and at codes 0, 8 and 15 with VCAL held near VHALF |
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
 | pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
 | cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
@@ -137,9 +144,11 @@ Design failures met on the way are noted in `doc/failures/`, and the review of t
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | hand-written levels above the leaves: `ledtrim_core`, `ledtrim_analog` |
+| `layout/` | `ledtrim_core.tcl`, the Magic script that draws the core, and the script of its picture |
 | `rtl/` | calibration logic `ledtrim_cal` and its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches `phase.py` and `top.py` |
-| `ledtrim/` | measurements used by the command benches |
-| `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `ledtrim/` | measurements used by the command benches, and the finger merge of the extracted core |
+| `runs/` | recorded runs outside CI: crossed corners, calibration at mismatch seeds, best codes of the mismatch run |
+| `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (`ledtrim.toml` for every row, `ledtrim_core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | design review table, layout, crossed corners and design failure notes |
