@@ -28,7 +28,7 @@ build/xschem/ledtrim_core.spice: spice/ledtrim_core.spice $(CORE_LEAVES:%=build/
 # Extract with Magic through signoff, then merge parallel fingers so that transient benches run
 # at schematic speed; summed width keeps the kit's area-scaled mismatch of each device
 build/extracted/ledtrim_core_merged.spice: $(LAYOUT_BUILD)/ledtrim_core.gds build/xschem/ledtrim_core.spice ledtrim/merge.py
-	signoff extract signoff/ledtrim_core.toml ledtrim_core
+	signoff extract layout/extract.toml ledtrim_core
 	$(PYTHON) -m ledtrim.merge build/extracted/ledtrim_core.spice $@
 
 # Picture of the drawn core for the documents, made from the GDS of make layout
