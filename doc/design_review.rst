@@ -154,19 +154,19 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - The check is taken on zero cycles beyond the carry-over, and the carry-over after 5 ns of either sign is printed.
      - Bench phase, row phase_zero_repeat.
-     - See the README's results.
+     - phase (CI run): 0.0019 fC at tt, at most 0.0019 fC at every corner; the carry-over after +5 ns is about 1.4 fC in the next cycle.
    * - 22
      - The full sign-off took 33 minutes on 8 cores.
      - low
      - A shorter phase schedule; the drawn core is simulated with its parallel fingers merged (``failures/extracted-core-speed.rst``); mismatch samples of pump_dc stop after the code search.
      - The CI run, timed.
-     - See the README.
+     - 39 minutes on 8 cores, 270 CPU-minutes.
    * - 23
      - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
      - high
      - The reset delay inverters are 4 um long (reset pulse 28 ns at tt), which evens out the UP and DN gains; the small-phase excess is still open (``failures/extracted-up-turn-on.rst``).
      - Bench phase on the extracted core, row charge_linearity.
-     - Open, listed in signoff/pending: 12.9 % at tt and 14.6 % at fast (shortened schedule, 4 um delay).
+     - Open, listed in signoff/pending: 14.5 % at fast, 12.8 % at tt, 10.3 % at fs, met at slow (9.7 %) and sf (8.5 %) in the CI run with the 4 um delay.
 
 Findings from the first runs
 ----------------------------

@@ -25,9 +25,9 @@ Every figure below comes from the CI run of this version (`signoff run signoff/l
 | mismatch_window | at most 0.8 uA | 0.224 uA | fast, 125 C | pump_dc | extracted | met |
 | mismatch_window_calibrated | at most 0.8 uA | 0.224 uA | fast | top | extracted | met |
 | mismatch_trimmed_mid | at most 0.3 uA | 0.153 uA | tt, seed 10 | pump_dc | extracted | met |
-| mismatch_untrimmed_mid | printed (3 sigma) | see the run | tt, 30 seeds | pump_dc | extracted | printed |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.04 to +1.45 uA | tt, 30 seeds | pump_dc | extracted | printed |
 | pump_current | at most 8% | 2.5% | fast, 125 C | pump_dc | extracted | met |
-| charge_linearity | at most 10% | 12.9% at tt, 14.6% at fast (shortened-schedule runs before CI) | fast | phase | extracted | pending |
+| charge_linearity | at most 10% | 14.5% (12.8% at tt, met at slow and sf) | fast | phase | extracted | pending |
 | calibration_cycles | at most 64 | 27 | every corner | top | extracted | met |
 | calibration_code | at most 1 LSB | 1 LSB | tt, slow | top | extracted | met |
 | power | at most 360 uW | 217 uW | tt | top | extracted | met |
@@ -53,9 +53,9 @@ The project adds its own rows for the plan's budgets and the review's repairs:
 | s1_resistance | at most 400 ohm | 388 ohm | slow, -40 C | s1 | schematic | met |
 | s1_leakage | at most 5 nA at fast | 4.05 nA | fast | s1 | schematic | met |
 | cref_error | at most 1 mV | 0.17 mV | fast | cref | schematic | met |
-| phase_zero_repeat | at most 0.01 fC | 0.009 fC at tt before the reset change (see the CI log for this version) | tt | phase | extracted | met before the reset change |
+| phase_zero_repeat | at most 0.01 fC | 0.0019 fC | tt | phase | extracted | met |
 | pfd_hold | 1 | 1 | every corner | pfd | schematic | met |
-| comparator_offset | at most 8 mV (3 sigma) | see the run | tt, 30 seeds | comparator | schematic | met |
+| comparator_offset | at most 8 mV (3 sigma) | -6.4 to +6.1 mV | tt, 30 seeds | comparator | schematic | met |
 | comparator_decision_rising, _falling | at most 50 ns | 5.2 ns | | comparator | schematic | met |
 | cosim_code, cosim_cycles, cosim_held | code 12, at most 64 cycles, 1 | 12, 27, 1 | every corner | cosim_smoke | logic | met |
 | cosim_precharge_lead, _edge | at least 90 ns, at most 1 ns | 99.6 ns, 0.06 ns | tt | cosim_smoke | logic | met |
@@ -71,7 +71,7 @@ ledtrim_core is one Magic cell of 325 x 305 um (99,155 um2), drawn by `layout/le
 
 ### CI time
 
-The CI run of this version took about an hour on 8 cores (the phase bench, about 40 CPU-minutes a corner on the extracted core, is the longest run), on a clean clone with an empty HOME.
+The CI run of this version, on a clean clone with an empty HOME, took 39 minutes on 8 cores (270 CPU-minutes). The phase bench, about 35 CPU-minutes a corner on the extracted core, is the longest run.
 
 ## Quick start
 
