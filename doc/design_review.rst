@@ -154,7 +154,7 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - The check is taken on zero cycles beyond the carry-over, and the carry-over after 5 ns of either sign is printed.
      - Bench phase, row phase_zero_repeat.
-     - phase (CI run): 0.0019 fC at tt, at most 0.0019 fC at every corner; the carry-over after +5 ns is about 1.4 fC in the next cycle.
+     - phase (CI run): 0.0019 fC at tt, at most 0.0019 fC at every corner; the carry-over into the next cycle is 1.46 fC after +5 ns and -0.11 fC after -5 ns at tt.
    * - 22
      - The full sign-off took 33 minutes on 8 cores.
      - low
