@@ -48,15 +48,14 @@ def merge(text):
     """The netlist with every group of parallel fingers written as one device of summed width."""
     lines = text.replace("\n+", " ").split("\n")
     groups = collections.OrderedDict()
-    kept, placed = [], set()
+    kept = []
     for line in lines:
         if line[:1] in "Xx" and "fet" in line:
-            name, nodes, model, parameters = parse_device(line)
+            _, nodes, model, parameters = parse_device(line)
             key = group_key(nodes, model, parameters)
-            groups.setdefault(key, []).append((nodes, parameters))
-            if key not in placed:
-                placed.add(key)
+            if key not in groups:
                 kept.append(key)
+            groups.setdefault(key, []).append((nodes, parameters))
         else:
             kept.append(line)
     if not groups:
