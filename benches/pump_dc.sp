@@ -68,6 +68,7 @@ let span_positive = 0
 let half = 0
 let half_error = 0
 let current_mid = 0
+let current_error_mid = 0
 let coarse = 0
 let sample = 0
 let up_mid = 0
@@ -144,8 +145,8 @@ if sample > 0.5
   alter vdnb_in dc = $&vsupply
   op
   let dn_mid = -i(vctrl)
-  let current_mid = 100 * abs((up_mid + dn_mid) / 2 - 25e-6) / 25e-6
-  echo "current_error_mid_pct = $&current_mid"
+  let current_error_mid = 100 * abs((up_mid + dn_mid) / 2 - 25e-6) / 25e-6
+  echo "current_error_mid_pct = $&current_error_mid"
   if failures > 0
     echo "error = $&failures"
   end

@@ -136,19 +136,8 @@ def best_code(corner, folder):
     lines = macro() + ["vref_drive ref_drive 0 {vdd}", reference_buffer(), "vdiv_drive div_drive 0 0", divider_buffer()]
     lines += [f"v{pin.lower()}_a {pin.lower()}_a 0 dc {levels.get(pin, '0')}" for pin in LOGIC_PINS]
     lines += logic_buffers() + ["vhold VCTRL 0 dc {vdd/2}"]
-    control = [".control", "save i(vhold)"]
-    for code in range(16):
-        for pin, level in decks.code_levels(code, corner.vdd).items():
-            control.append(f"alter v{pin.lower()}_a dc = {level}")
-        control += ["op", "let mismatch = i(vhold) * 1e6", f"echo \"code{code}_ua = $&mismatch\""]
-    control += [".endc", ".end"]
-    deck = "* trim code search on the whole circuit\n" + corner.preamble() + "\n".join(lines + control) + "\n"
-    found, _ = spice.run(folder, "code_search", deck)
-    missing = [code for code in range(16) if f"code{code}_ua" not in found]
-    if missing:
-        raise MeasureError(f"code search printed no mismatch for codes {missing}")
-    mismatches = [found[f"code{code}_ua"] for code in range(16)]
-    return measure.best_code(mismatches), mismatches
+    return decks.code_search(corner, folder, "trim code search on the whole circuit", "\n".join(lines) + "\n",
+                             lambda pin: f"v{pin.lower()}_a")
 
 
 def vctrl_capacitance(corner, folder):

@@ -22,6 +22,7 @@ Mismatch samples are left out, and the DC rows are taken at the corner's own tem
 
 The benches were pump_dc, margins, s1, forced_pulse, cref, pfd, comparator and the capacitance and read-back part of the top bench (top_capacitance).
 The calibration transient of the top bench was not run at the crossings.
+The figures are from a run of ``make crossed`` on this version of the drawn core (switch tracks kept from the bias nodes, PMOS gate capacitors balancing the DN tail); it took 30 minutes with three runs at a time.
 
 Every block works at every crossing, and every row is met except the forced-pulse rows, which are open at the locked corners too.
 
@@ -59,16 +60,16 @@ Every block works at every crossing, and every row is met except the forced-puls
      - 40
      - at most 400
    * - four-pulse error at the best code (uA)
-     - 0.072
-     - 0.171
-     - 0.007
-     - 0.048
+     - 0.022
+     - 0.084
+     - 0.023
+     - 0.052
      - at most 0.05
    * - four-pulse error at codes 0, 8, 15 (uA)
-     - 0.039, 0.067, 0.095
-     - 0.108, 0.121, 0.149
-     - 0.042, 0.011, 0.017
-     - 0.006, 0.001, 0.017
+     - 0.009, 0.014, 0.017
+     - 0.043, 0.057, 0.071
+     - 0.010, 0.014, 0.017
+     - 0.012, 0.023, 0.033
      - at most 0.05
    * - cref error (mV)
      - 0.060
@@ -77,10 +78,10 @@ Every block works at every crossing, and every row is met except the forced-puls
      - 0.121
      - at most 1
    * - PFD reset pulse (ns), state held 200 ns
-     - 11.1, held
-     - 9.4, held
-     - 11.1, held
-     - 6.7, held
+     - 39.4, held
+     - 33.7, held
+     - 39.4, held
+     - 23.5, held
      - held
    * - comparator decision, +1 / -1 mV (ns)
      - 5.6 / 6.0
@@ -89,5 +90,5 @@ Every block works at every crossing, and every row is met except the forced-puls
      - 2.0 / 3.5
      - at most 50
 
-The four-pulse error follows the capacitor corner, as ``failures/calibration-pulse-error.rst`` explains, and those rows stay open in ``signoff/pending``.
+The four-pulse error misses at ff, 1.62 V and 125 C (0.084 uA at the best code, 0.071 uA at code 15) and just misses at ff, 1.98 V and 125 C with the passives high (0.052 uA); it is met at both ss crossings. Since the DN balancing capacitor became a PMOS gate capacitor it no longer follows the capacitor corner (``failures/calibration-pulse-error.rst``), and what is left follows the NMOS corner, as at the locked fast and fs corners. Those rows stay open in ``signoff/pending``.
 The full table of every figure is written to ``build/crossed/summary.md`` by the same target.

@@ -36,12 +36,12 @@ The cell is a stack of four guard-ringed blocks with two rows of MIM capacitors 
      - PMOS array of W = 1.1 um, L = 1.3 um fingers: the reference legs (XM6, XM9), the VCN leg XM14, the UP source XM17, its copy XM23 and the trim_dac sources (1, 2, 4 and 8 fingers and the two half-LSB fingers)
      - n-tap on VDD in one n-well
    * - prow
-     - PMOS source switches, trim inverters, DAC switches and steering switches (L = 0.15 um) in the lower row, the cascodes (XM18, XM26, XM7, XM10, in 1 um fingers like the VCP diode XM4) and comp_charge's mirror in the upper row
+     - PMOS source switches, trim inverters, DAC switches and steering switches (L = 0.15 um) and the gate capacitors on SN and SND in the lower row, the cascodes (XM18, XM26, XM7, XM10, in 1 um fingers like the VCP diode XM4) and comp_charge's mirror in the upper row
      - n-tap on VDD in one n-well
 
-The decoupling capacitors of cp_core sit in two rows above prow. The lower row holds XC3 (three 31.6 um plates on VBP), XC5 (VCP) and XC1 (SN, 17.3 um), and the upper row XC4 (three plates on VBN), XC6 (VCN) and XC2 (SND).
+The decoupling capacitors of cp_core sit in two rows above prow. The lower row holds XC3 (three 31.6 um plates on VBP) and XC5 (VCP), and the upper row XC4 (three plates on VBN), XC6 (VCN) and comp_discharge's C1 (2 pF on its mirror node G, a 31.6 um plate). The capacitors on SN and SND are PMOS gate capacitors (XM28 and XM29, sixteen 6.55/1 um fingers each) at the end of prow's lower row.
 
-The cascodes keep the finger width of their bias diodes (1 um for the UP side, 0.5 um for the DN side), because the bias tracks the cascodes only when both see the same narrow-width threshold. The cell is 325 x 305 um, and ``make layout-picture`` redraws the picture above from the GDS of ``make layout``. They are beside the arrays rather than over them, because the arrays use metal3 for their tracks.
+The cascodes keep the finger width of their bias diodes (1 um for the UP side, 0.5 um for the DN side), because the bias tracks the cascodes only when both see the same narrow-width threshold. The cell is 325 x 317 um (102,907 um2), and ``make layout-picture`` redraws the picture above from the GDS of ``make layout``. They are beside the arrays rather than over them, because the arrays use metal3 for their tracks.
 
 Arrays
 ------
@@ -66,7 +66,9 @@ A dummy has its gate, source and drain on the ring supply (VDD in the PMOS array
 Wiring
 ------
 
-Every finger brings its drain and source up on metal2 into the channel above its row, and its gate down on metal2 into the channel below. A channel holds one horizontal metal3 track for each net of the row beneath it, then one for each gate net of the row above, so the rising and falling stubs never share a height. A net with more than one track, and every port, gets a metal4 spine in the column on the left, which joins its tracks through via3. The capacitors reach their tracks through metal4 risers from a band of tracks under each row, one to the top plate and one to the bottom-plate strip. Every port is labelled on its spine in metal4.
+Every finger brings its drain and source up on metal2 into the channel above its row, and its gate down on metal2 into the channel below. A channel holds one horizontal metal3 track for each net of the row beneath it, then one for each gate net of the row above, so the rising and falling stubs never share a height. A net with more than one track, and every port, gets a metal4 spine in the column on the left, which joins its tracks through via3.
+
+The order of the tracks and spines keeps the switched nets away from the bias nodes (IREF, VBP, VBN, VCP, VCN and the compensators' mirror nodes), because a switch line beside a bias node kicks it on every edge, and keeps the UP side's switched nets (UP, UPB, SP, SPD, XP, XPD, comp_charge's switched source and the DAC slice nodes) away from the DN side's (DN, DNB, SN, SND, XN, XND, comp_discharge's switched source). In a channel the tracks of the row below run DN side, three free tracks, UP side, other, supply, bias from the bottom, and the gate tracks of the row above run bias, supply, other, UP side, three free tracks, DN side; the free tracks are left only where both sides have tracks in that channel. The spines run UP side, VDD, bias, VSS, DN side, other from the blocks outwards. The classes are the table ``net_classes`` in the script. With this order the coupling from switched nets into bias nodes fell from 292 fF to 82 fF, the XP wiring from 575 fF to 439 fF, and the largest coupling from an UP-side net into a DN-side net is 2.2 fF (UPB to SN) (extraction by ``make layout``). The capacitors reach their tracks through metal4 risers from a band of tracks under each row, one to the top plate and one to the bottom-plate strip. Every port is labelled on its spine in metal4.
 
 Changing sizes
 --------------

@@ -29,6 +29,8 @@ set devices {
     pump.XM27      n  0.5   0.5   30  VDD     VCN     XND
     pump.XM24      n  6     1.2   8   XND     VBN     SND
     pump.XM25      n  4     0.15  1   SND     DNB     VSS
+    pump.XM28      p  6.55  1     16  VDD     SN      VDD
+    pump.XM29      p  6.55  1     16  VDD     SND     VDD
     trim.XMI0N     n  0.42  0.15  1   TRIM0B  TRIM0   VSS
     trim.XMI0P     p  0.84  0.15  1   TRIM0B  TRIM0   VDD
     trim.XMT0      p  0.5   0.15  1   T0      TRIM0B  VDD
@@ -77,12 +79,11 @@ set capacitors {
     pump.XC3b  31.6  VBP  VDD  0
     pump.XC3c  31.6  VBP  VDD  0
     pump.XC5   22.4  VCP  VDD  0
-    pump.XC1   17.3  SN   VSS  0
     pump.XC4a  31.6  VBN  VSS  1
     pump.XC4b  31.6  VBN  VSS  1
     pump.XC4c  31.6  VBN  VSS  1
     pump.XC6   22.4  VCN  VSS  1
-    pump.XC2   17.3  SND  VSS  1
+    discharge.XC1  31.6  DG  VSS  1
 }
 
 # Common-centroid arrays: unit fingers dealt point-symmetrically over rows x columns
@@ -102,11 +103,26 @@ set blocks {
     prow    p  {{pump.XM16 pump.XM22 pump.XM5 pump.XM8 charge.XM2 charge.XM4
                  trim.XMI0P trim.XMT0 trim.XMA0 trim.XMB0 trim.XMI1P trim.XMT1 trim.XMA1 trim.XMB1
                  trim.XMI2P trim.XMT2 trim.XMA2 trim.XMB2 trim.XMI3P trim.XMT3 trim.XMA3 trim.XMB3
-                 trim.XMTH trim.XMAH trim.XMBH}
+                 trim.XMTH trim.XMAH trim.XMBH pump.XM28 pump.XM29}
                 {pump.XM18 pump.XM26 pump.XM7 pump.XM10 pump.XM4 charge.XM3 charge.XM5 discharge.XM1}}
 }
 
 set ports {IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS}
+
+# Net classes for the track order: switched nets are kept apart from the bias nodes that they would kick,
+# and the UP side's switched nets from the DN side's
+set net_classes {
+    switched_up  {UP UPB SP SPD XP XPD CS D0 D1 D2 D3 DH}
+    switched_dn  {DN DNB SN SND XN XND DS}
+    supply       {VDD VSS}
+    bias         {IREF VBP VBN VCP VCN DG CG CSD}
+}
+
+# Track orders, first lowest (channel tracks) or nearest the blocks (spines); a gap leaves gap_tracks free
+set spine_order {switched_up VDD bias VSS switched_dn other}
+set lower_order {switched_dn gap switched_up other supply bias}
+set gate_order  {bias supply other switched_up gap switched_dn}
+set gap_tracks  3
 
 # Drawing pitches (um)
 set finger_gap   0.4
@@ -122,6 +138,38 @@ set cap_gap      2.0
 # Paint helpers
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Class of a net in net_classes, or other
+proc net_class {n} {
+    dict for {class nets} $::net_classes {
+        if {[lsearch -exact $nets $n] >= 0} {return $class}
+    }
+    return other
+}
+
+# Nets sorted by name within the groups of order (net names or classes); empty names stand for
+# free tracks where a gap separates two groups that are both present
+proc ordered {nets order} {
+    set groups [lrepeat [llength $order] {}]
+    foreach n [lsort $nets] {
+        set rank [lsearch -exact $order $n]
+        if {$rank < 0} {set rank [lsearch -exact $order [net_class $n]]}
+        if {$rank < 0} {error "net $n has no place in the order $order"}
+        lset groups $rank [concat [lindex $groups $rank] [list $n]]
+    }
+    set result {}
+    set gap 0
+    foreach key $order group $groups {
+        if {$key eq "gap"} {
+            set gap [expr {[llength $result] > 0}]
+        } elseif {[llength $group]} {
+            if {$gap} {lappend result {*}[lrepeat $::gap_tracks ""]}
+            set gap 0
+            lappend result {*}$group
+        }
+    }
+    return $result
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -406,8 +454,8 @@ foreach {block kind rowspec} $blocks {
         foreach item $channel_lower {
             if {[lsearch $lower_nets [lindex $item 0]] < 0} {lappend lower_nets [lindex $item 0]}
         }
-        set lower_nets [lsort $lower_nets]
-        set gate_nets [lsort $gate_nets]
+        set lower_nets [ordered $lower_nets $::lower_order]
+        set gate_nets [ordered $gate_nets $::gate_order]
         set track_y {}
         set channel_start $y_track
         foreach n $lower_nets {
@@ -487,7 +535,7 @@ foreach {block kind rowspec} $blocks {
     }
     set track_y {}
     set channel_start $y_track
-    foreach n [lsort $lower_nets] {
+    foreach n [ordered $lower_nets $::lower_order] {
         dict set track_y L$n $y_track
         set y_track [expr {$y_track + $track_pitch}]
     }
@@ -558,7 +606,7 @@ foreach capacitor_row $cap_rows {
     }
     set track_y {}
     set y_track [expr {$y + 0.7}]
-    foreach n [lsort $nets] {
+    foreach n [ordered $nets $::lower_order] {
         dict set track_y $n $y_track
         set y_track [expr {$y_track + $track_pitch}]
     }
@@ -603,7 +651,7 @@ foreach track $all_tracks {dict incr track_count [lindex $track 0]}
 dict for {n count} $track_count {
     if {$count > 1 || [lsearch $ports $n] >= 0} {lappend spine_nets $n}
 }
-set spine_nets [lsort $spine_nets]
+set spine_nets [ordered $spine_nets $spine_order]
 set index 0
 foreach n $spine_nets {
     dict set spine_x $n [expr {$spine_left - $index * $spine_pitch}]

@@ -47,18 +47,27 @@ def core_at_mid(cal=0):
     return "".join(lines)
 
 
-def best_code(corner, folder):
-    """Best trim code at VDD/2 by a DC search over all sixteen codes."""
+def code_search(corner, folder, title, circuit, source):
+    """Best trim code at VDD/2 by a DC operating point at each of the sixteen codes.
+
+    circuit holds the pump output at VDD/2 on vhold; source(pin) names the
+    voltage source that sets a TRIM pin.
+    """
     control = [".control", "save i(vhold)"]
     for code in range(16):
-        for bit, pin in enumerate(TRIM):
-            control.append(f"alter v{pin.lower()} dc = {corner.vdd if code >> bit & 1 else 0}")
-        control += ["op", f"let mismatch = i(vhold) * 1e6", f"echo \"code{code}_ua = $&mismatch\""]
+        for pin, level in code_levels(code, corner.vdd).items():
+            control.append(f"alter {source(pin)} dc = {level}")
+        control += ["op", "let mismatch = i(vhold) * 1e6", f"echo \"code{code}_ua = $&mismatch\""]
     control += [".endc", ".end"]
-    deck = "* trim code search at VDD/2\n" + corner.preamble() + core_at_mid() + "\n".join(control) + "\n"
+    deck = f"* {title}\n" + corner.preamble() + circuit + "\n".join(control) + "\n"
     found, _ = spice.run(folder, "code_search", deck)
     missing = [code for code in range(16) if f"code{code}_ua" not in found]
     if missing:
         raise measure.MeasureError(f"code search printed no mismatch for codes {missing}")
     mismatches = [found[f"code{code}_ua"] for code in range(16)]
     return measure.best_code(mismatches), mismatches
+
+
+def best_code(corner, folder):
+    """Best trim code at VDD/2 on the core alone."""
+    return code_search(corner, folder, "trim code search at VDD/2", core_at_mid(), lambda pin: f"v{pin.lower()}")

@@ -5,7 +5,9 @@ import collections
 import re
 import sys
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt])?$", re.I)
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 AREAS = ("ad", "as", "pd", "ps")
 
 
@@ -14,10 +16,12 @@ class MergeError(Exception):
 
 
 def value(text):
-    """A plain number of the netlist, without unit letters."""
-    if not NUMBER.match(text):
-        raise MergeError(f"not a plain number: {text}")
-    return float(text)
+    """A number of the netlist, with at most a SPICE scale letter (Magic writes long perimeters as 1.18754k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"not a number: {text}")
+    number, scale = match.groups()
+    return float(number) * (SCALES[scale.lower()] if scale else 1.0)
 
 
 def parse_device(line):

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from ledtrim.merge import MergeError, merge
+from ledtrim.merge import MergeError, merge, value
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -34,6 +34,16 @@ def test_capacitors_and_subcircuit_lines_pass_through():
     assert "C0 A B 1.5e-15" in text
     assert text.splitlines()[1].startswith(".subckt core")
     assert text.rstrip().endswith(".ends")
+
+
+def test_scale_letters_are_read():
+    assert value("1.18754k") == pytest.approx(1187.54)
+    assert value("0.29u") == pytest.approx(2.9e-7)
+    assert value("2Meg") == pytest.approx(2e6)
+    assert value("-1.5e-3") == pytest.approx(-1.5e-3)
+    for garbled in ("1.2.3", "0.29um2", "k", ""):
+        with pytest.raises(MergeError):
+            value(garbled)
 
 
 def test_unit_letters_fail():

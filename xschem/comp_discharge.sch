@@ -99,6 +99,10 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=DN}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
 T {output switch, minimum size} 1660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l21 lab=G}
+C {lab_pin.sym} 2000 30 0 0 {name=l22 lab=VSS}
+T {2 pF, holds the kicks of the DN gate and the drawn switch lines on G to a few mV} 2060 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=OUT}
 C {ipin.sym} -300 -140 0 0 {name=p2 lab=DN}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=XN}

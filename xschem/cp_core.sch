@@ -403,10 +403,25 @@ C {lab_pin.sym} 780 900 0 0 {name=l82 lab=DN}
 C {lab_pin.sym} 820 930 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 900 0 1 {name=l84 lab=VSS}
 T {DN switch, under 10 mV at 1.62 V 125 C} 860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l85 lab=SN}
-C {lab_pin.sym} 1200 930 0 0 {name=l86 lab=VSS}
-T {600 fF, balances the DN tail against the UP tail with the drawn SP and SN wiring} 1260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M28
+L=1
+W=104.8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 870 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=SN}
+C {lab_pin.sym} 1220 930 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 1220 900 0 1 {name=l202 lab=VDD}
+T {gate capacitor in inversion, 0.75 to 0.81 pF on SN at tt (SN from 0.5 to 0 V); balances the DN tail against the UP tail at every corner, because it follows the transistors and not the MIM corner} 1260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M22
 L=0.15
 W=20
@@ -521,10 +536,25 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l108 lab=DNB}
 C {lab_pin.sym} 1220 1230 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l110 lab=VSS}
 T {copy of the DN switch, on while DN is off} 1260 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l111 lab=SND}
-C {lab_pin.sym} 1600 1230 0 0 {name=l112 lab=VSS}
-T {copy of C1} 1660 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M29
+L=1
+W=104.8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1170 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1580 1200 0 0 {name=l112 lab=SND}
+C {lab_pin.sym} 1620 1230 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1620 1200 0 1 {name=l204 lab=VDD}
+T {copy of M28} 1660 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=l113 lab=VBP}
 C {lab_pin.sym} 2000 1230 0 0 {name=l114 lab=VDD}

@@ -5,7 +5,7 @@ Four forced pulses must deliver (I_UP - I_DN) times 400 ns within 0.05 uA (proje
 The error is the difference of the UP and DN tails (the charge a switched source node pushes out after its switch opens) and of the gate kicks.
 Both tails are large, because the matched sources are large, and their ratio moves with process and temperature.
 
-Three attempts are recorded.
+Four attempts are recorded.
 
 1. Tails balanced at tt with a 360 fF MIM capacitor on the DN switched node (first circuit, schematic): 0.039 uA at tt, 0.133 uA at sf, 0.074 uA at slow, 0.071 uA at fast.
 2. DAC slices steered instead of source-switched, so the code no longer moves the error, and the DN capacitor set to 318 fF to centre the five corners (schematic with 50 fF and 15 fF estimated on SP and SN): at code 8 +0.020 (tt), -0.013 (slow), +0.045 (fast), -0.081 (sf) and -0.022 uA (fs).
@@ -13,10 +13,22 @@ Three attempts are recorded.
 
 The drawn common-centroid array spreads the 75 UP fingers over six rows, so SP and SN are long nets, and the tails grow with them.
 With the wiring the error follows temperature, positive at 125 C and negative at -40 C, which one capacitor cannot balance.
-The row stays open with its best figure, 0.241 uA at fast on the extracted core.
-A switch placed beside each group of source fingers would shorten SP and SN, and is the next step.
+After this attempt the row stood open at 0.241 uA at fast on the extracted core.
+A switch placed beside each group of source fingers would shorten SP and SN.
 
 The crossed corners show where the spread comes from.
 At ss, 1.62 V and -40 C the error is 0.072 uA with typical passives but 0.007 uA with the capacitors low, and at ff and 125 C it is 0.171 uA at 1.62 V with typical passives but 0.048 uA at 1.98 V with the capacitors high (``make crossed``, extracted core).
 The 600 fF MIM that balances the DN tail moves 11 % with the capacitor corner, while the UP tail is transistor capacitance that does not.
 A balancing capacitance made of transistor gate or junction, or a shorter SP, would track.
+
+4. The switched tracks were moved away from the bias nodes for charge_linearity (``extracted-up-turn-on.rst``), which removed an interaction between the branches (0.65 uA while both were on, at tt) that the 600 fF MIM had been balancing.
+   The same MIM then gave +0.138 uA at tt and +0.293 uA at fast.
+   Run with typical passives, the fast corner gave +0.111 uA and the slow corner -0.000 uA (with SN at 18.5 um), so the capacitor corner caused about 0.18 uA of the 0.29 uA spread.
+   The MIM on SN and SND is therefore replaced by PMOS gate capacitors in inversion (gate on SN, source, drain and well on VDD), whose oxide follows the transistor corner: 0.75 to 0.81 pF at tt as SN goes from 0.5 to 0 V (an AC run of the device alone), W = 104.8 um in sixteen 6.55 um fingers of L = 1 um, in the lower row of prow.
+   The width was set from forced_pulse runs on the extracted core at the five corners (the bench's deck run with each corner's model lines): at the best code +0.000 (tt), -0.034 (slow), +0.050 (fast), -0.054 (sf) and +0.060 uA (fs), and at codes 0, 8 and 15 at most 0.059, 0.053 and 0.058 uA.
+   Each change of the drawn SN wiring moved these figures by 0.02 to 0.09 uA, so the width was set again after the last change of the layout.
+
+What remains follows the NMOS corner: fast and fs sit 0.08 to 0.11 uA above slow and sf, and a gate capacitor cannot shift one against the other.
+Two NMOS capacitors were tried in the same deck: with the gate on SN (source and drain on VSS) it added to the PMOS capacitor and shifted all five corners alike, and in place of it, with the gate on VDD and the channel on SN, the corners spread by 0.135 uA, more than with the PMOS capacitor.
+With the compensators' outputs turned off in the same deck the corners kept their spread, so the compensators do not cause it.
+The rows stay open with their best figures, from the CI run in the README.

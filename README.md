@@ -67,7 +67,7 @@ Other figures of the same run: the spread of I_UP - I_DN over the window is 0.01
 
 ![ledtrim_core layout](doc/img/ledtrim_core_layout.png)
 
-ledtrim_core is one Magic cell of 325 x 305 um (99,155 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 10,088 fF of wiring capacitance (figure ledtrim_core.wiring_fF). The picture is made by `make layout-picture` from the GDS of `make layout`.
+ledtrim_core is one Magic cell of 325 x 306 um (99,382 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 9,943 fF of wiring capacitance (figure ledtrim_core.wiring_fF). The picture is made by `make layout-picture` from the GDS of `make layout`.
 
 ### CI time
 
@@ -94,9 +94,9 @@ Longer records are make targets whose results are committed: `make crossed` (blo
 
 ## Design
 
-The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (about 8 ns at tt), which outlasts the turn-on of both branches, so the detector has no dead zone.
+The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (28 ns at tt, from reset delay inverters of L = 4 um), which outlasts the turn-on of both branches, so the detector has no dead zone.
 
-The charge compensator (comp_charge) senses OUT with a long NMOS in triode, whose drain a cascode on VCN holds near 0.15 V, so its current grows linearly with OUT. The current is mirrored into the UP branch at 1/68, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Each compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off.
+The charge compensator (comp_charge) senses OUT with a long NMOS in triode, whose drain a cascode on VCN holds near 0.15 V, so its current grows linearly with OUT. The current is mirrored into the UP branch at 1/68, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Each compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off. The DN switched node carries a PMOS gate capacitor that balances the charge that the DN branch draws after its switch opens against that of the UP branch, and because it is a transistor capacitance it follows the UP side over process. comp_discharge's mirror node carries a 2 pF capacitor, and in the drawn core supply tracks separate the switch lines from the bias nodes, so that no switching edge moves a bias.
 
 The cascode biases VCP and VCN come from diodes with the length and finger width of their cascodes, so they track the cascodes over process, and every source and cascode keeps at least 40 mV above Vdsat at both window edges. The trim DAC slices are unit fingers of the UP source array. They conduct all the time and are steered into the UP branch while UP is on and into the UP copy while UP is off, so their source nodes never move and add no charge after the pulse. A half-LSB slice of two unit fingers in series adds to UP in operation and is off while CAL is high, so a bit is kept while I_UP - I_DN is below half an LSB and the search ends on the nearest code.
 
