@@ -22,9 +22,9 @@ Mismatch samples are left out, and the DC rows are taken at the corner's own tem
 
 The benches were pump_dc, margins, s1, forced_pulse, cref, pfd, comparator and the capacitance and read-back part of the top bench (top_capacitance).
 The calibration transient of the top bench was not run at the crossings.
-The figures are from a run of ``make crossed`` on this version of the drawn core (switch tracks kept from the bias nodes, PMOS gate capacitors balancing the DN tail); it took 30 minutes with three runs at a time.
+The figures are from a run of ``make crossed`` on this version of the drawn core (switch tracks kept from the bias nodes and the UP side's from the DN side's, PMOS gate capacitors balancing the DN tail); it took 29 minutes with three runs at a time.
 
-Every block works at every crossing, and every row is met except the forced-pulse rows, which are open at the locked corners too.
+Every block works at every crossing, and every row is met except two forced-pulse rows at ff, 1.62 V and 125 C, which are open at the locked corners too.
 
 .. list-table::
    :header-rows: 1
@@ -60,16 +60,16 @@ Every block works at every crossing, and every row is met except the forced-puls
      - 40
      - at most 400
    * - four-pulse error at the best code (uA)
-     - 0.022
-     - 0.084
-     - 0.023
-     - 0.052
+     - 0.014
+     - 0.071
+     - 0.015
+     - 0.042
      - at most 0.05
    * - four-pulse error at codes 0, 8, 15 (uA)
-     - 0.009, 0.014, 0.017
-     - 0.043, 0.057, 0.071
-     - 0.010, 0.014, 0.017
-     - 0.012, 0.023, 0.033
+     - 0.000, 0.005, 0.010
+     - 0.031, 0.044, 0.057
+     - 0.001, 0.006, 0.010
+     - 0.002, 0.012, 0.023
      - at most 0.05
    * - cref error (mV)
      - 0.060
@@ -90,5 +90,5 @@ Every block works at every crossing, and every row is met except the forced-puls
      - 2.0 / 3.5
      - at most 50
 
-The four-pulse error misses at ff, 1.62 V and 125 C (0.084 uA at the best code, 0.071 uA at code 15) and just misses at ff, 1.98 V and 125 C with the passives high (0.052 uA); it is met at both ss crossings. Since the DN balancing capacitor became a PMOS gate capacitor it no longer follows the capacitor corner (``failures/calibration-pulse-error.rst``), and what is left follows the NMOS corner, as at the locked fast and fs corners. Those rows stay open in ``signoff/pending``.
+The four-pulse error misses only at ff, 1.62 V and 125 C (0.071 uA at the best code, 0.057 uA at code 15), and is met at the other three crossings. Since the DN balancing capacitor became a PMOS gate capacitor it no longer follows the capacitor corner (``failures/calibration-pulse-error.rst``), and what is left follows the NMOS corner, as at the locked fast and fs corners. Those rows stay open in ``signoff/pending``.
 The full table of every figure is written to ``build/crossed/summary.md`` by the same target.

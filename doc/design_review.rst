@@ -128,9 +128,9 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
    * - 17
      - The tail balance moves about 2.6 nA per fF on SP, and SP, SN and the slice nodes had no wire-load estimate.
      - medium
-     - Slice nodes no longer switch; SP and SN carry their extracted wiring; the DN capacitor was rebalanced on the extracted core. Three attempts are recorded in ``failures/calibration-pulse-error.rst``.
+     - Slice nodes no longer switch; SP and SN carry their extracted wiring; the DN capacitor is a PMOS gate capacitor, which follows the transistor corner rather than the MIM corner. Four attempts are recorded in ``failures/calibration-pulse-error.rst``.
      - Bench forced_pulse on the extracted core, rows calibration_pulse_error and pulse_error_code0, 8 and 15.
-     - Open. forced_pulse, extracted: -0.015 (tt), -0.155 (slow), +0.241 (fast), +0.008 (sf) and +0.173 uA (fs). The rows stand in signoff/pending with the three attempts.
+     - Open at fs. forced_pulse, extracted (CI run): +0.000 (tt), -0.012 (slow), +0.037 (fast), -0.032 (sf) and +0.073 uA (fs); at codes 0, 8 and 15 at most 0.046, 0.059 and 0.071 uA, all at fs. calibration_pulse_error and pulse_error_code8 and 15 stand in signoff/pending with the four attempts.
    * - 18
      - The untrimmed spread was 0.53 uA at one sigma against 0.4 planned, 70 % of it from the unsized reference legs XM9 and XM12.
      - low
@@ -154,7 +154,7 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - The check is taken on zero cycles beyond the carry-over, and the carry-over after 5 ns of either sign is printed.
      - Bench phase, row phase_zero_repeat.
-     - phase (CI run): 0.0019 fC at tt, at most 0.0019 fC at every corner; the carry-over into the next cycle is 1.46 fC after +5 ns and -0.11 fC after -5 ns at tt.
+     - phase (CI run): 0.0028 fC at tt, at most 0.0028 fC at every corner; the carry-over into the next cycle is 0.71 fC after +5 ns and -0.030 fC after -5 ns at tt.
    * - 22
      - The full sign-off took 33 minutes on 8 cores.
      - low
@@ -164,9 +164,9 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
    * - 23
      - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
      - high
-     - The reset delay inverters are 4 um long (reset pulse 28 ns at tt), which evens out the UP and DN gains; the small-phase excess is still open (``failures/extracted-up-turn-on.rst``).
+     - The reset delay inverters are 4 um long (reset pulse 28 ns at tt), which evens out the UP and DN gains. The layout orders its tracks so that switch lines stay away from bias nodes and the UP side's switched nets from the DN side's, and comp_discharge's mirror node carries 2 pF (``failures/extracted-up-turn-on.rst``).
      - Bench phase on the extracted core, row charge_linearity.
-     - Open, listed in signoff/pending: 14.5 % at fast, 12.8 % at tt, 10.3 % at fs, met at slow (9.7 %) and sf (8.5 %) in the CI run with the 4 um delay.
+     - phase, extracted (CI run): 5.5 % at tt, 6.0 % at slow, 4.5 % at fast, sf and fs; met at every corner.
 
 Findings from the first runs
 ----------------------------

@@ -22,13 +22,14 @@ The 600 fF MIM that balances the DN tail moves 11 % with the capacitor corner, w
 A balancing capacitance made of transistor gate or junction, or a shorter SP, would track.
 
 4. The switched tracks were moved away from the bias nodes for charge_linearity (``extracted-up-turn-on.rst``), which removed an interaction between the branches (0.65 uA while both were on, at tt) that the 600 fF MIM had been balancing.
-   The same MIM then gave +0.138 uA at tt and +0.293 uA at fast.
-   Run with typical passives, the fast corner gave +0.111 uA and the slow corner -0.000 uA (with SN at 18.5 um), so the capacitor corner caused about 0.18 uA of the 0.29 uA spread.
-   The MIM on SN and SND is therefore replaced by PMOS gate capacitors in inversion (gate on SN, source, drain and well on VDD), whose oxide follows the transistor corner: 0.75 to 0.81 pF at tt as SN goes from 0.5 to 0 V (an AC run of the device alone), W = 104.8 um in sixteen 6.55 um fingers of L = 1 um, in the lower row of prow.
-   The width was set from forced_pulse runs on the extracted core at the five corners (the bench's deck run with each corner's model lines): at the best code +0.000 (tt), -0.034 (slow), +0.050 (fast), -0.054 (sf) and +0.060 uA (fs), and at codes 0, 8 and 15 at most 0.059, 0.053 and 0.058 uA.
-   Each change of the drawn SN wiring moved these figures by 0.02 to 0.09 uA, so the width was set again after the last change of the layout.
+   The same MIM then gave +0.138 uA at tt and +0.293 uA at fast (``signoff sim``, extracted).
+   The MIM on SN and SND was replaced by PMOS gate capacitors in inversion (gate on SN, source, drain and well on VDD), whose oxide follows the transistor corner and not the 11 % of the MIM corner: 0.75 to 0.81 pF at tt as SN goes from 0.5 to 0 V (an AC run of the device alone), W = 104.8 um in sixteen 6.55 um fingers of L = 1 um, in the lower row of prow.
+   The CI run gives at the best code +0.000 (tt), -0.012 (slow), +0.037 (fast), -0.032 (sf) and +0.073 uA (fs), and at codes 8 and 15 at most 0.059 and 0.071 uA, both at fs.
 
-What remains follows the NMOS corner: fast and fs sit 0.08 to 0.11 uA above slow and sf, and a gate capacitor cannot shift one against the other.
-Two NMOS capacitors were tried in the same deck: with the gate on SN (source and drain on VSS) it added to the PMOS capacitor and shifted all five corners alike, and in place of it, with the gate on VDD and the channel on SN, the corners spread by 0.135 uA, more than with the PMOS capacitor.
-With the compensators' outputs turned off in the same deck the corners kept their spread, so the compensators do not cause it.
+The width was set with a development copy of the forced_pulse deck at the five corners, and that copy kept a line that set VDD to 1.8 V after each corner's own supply.
+Its slow, fast, sf and fs figures are therefore at the corner's process and temperature but at 1.8 V, and are not kept here; they put the five corners within 0.061 uA, and the CI run at the corners' own supplies puts fs at 0.073 uA.
+The same copy was used for three side checks at 1.8 V, which are kept only as pointers: passives at their typical values at the fast and slow process moved the spread by about 0.18 uA, an NMOS gate capacitor on SN shifted the corners alike, and turning the compensators' outputs off left the spread as it was.
+
+What remains follows the NMOS corner: fs sits 0.105 uA above sf and fast 0.049 uA above slow in the CI run.
+The tail balance can move all five corners together, so at best fs and sf would sit at +0.052 and -0.053 uA, still outside 0.05 uA.
 The rows stay open with their best figures, from the CI run in the README.

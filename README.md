@@ -23,16 +23,16 @@ Every figure below comes from the CI run of this version (`signoff run signoff/l
 | Row | Limit | Result | Worst at | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | mismatch_window | at most 0.8 uA | 0.224 uA | fast, 125 C | pump_dc | extracted | met |
-| mismatch_window_calibrated | at most 0.8 uA | 0.224 uA | fast | top | extracted | met |
-| mismatch_trimmed_mid | at most 0.3 uA | 0.153 uA | tt, seed 10 | pump_dc | extracted | met |
-| mismatch_untrimmed_mid | printed (3 sigma) | -1.04 to +1.45 uA | tt, 30 seeds | pump_dc | extracted | printed |
+| mismatch_window_calibrated | at most 0.8 uA | 0.205 uA | fs | top | extracted | met |
+| mismatch_trimmed_mid | at most 0.3 uA | 0.156 uA | tt, sample 7 | pump_dc | extracted | met |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.02 to +1.11 uA | tt, 30 seeds | pump_dc | extracted | printed |
 | pump_current | at most 8% | 2.5% | fast, 125 C | pump_dc | extracted | met |
-| charge_linearity | at most 10% | 14.5% (12.8% at tt, met at slow and sf) | fast | phase | extracted | pending |
+| charge_linearity | at most 10% | 6.0% (4.5 to 5.5% at the other corners) | slow | phase | extracted | met |
 | calibration_cycles | at most 64 | 27 | every corner | top | extracted | met |
-| calibration_code | at most 1 LSB | 1 LSB | tt, slow | top | extracted | met |
-| power | at most 360 uW | 217 uW | tt | top | extracted | met |
-| function_typical | at most 10% | 6.3% | tt | top | extracted | met |
-| function_corners | at most 10% | 6.4% | fast | top | extracted | met |
+| calibration_code | at most 1 LSB | 1 LSB | tt | top | extracted | met |
+| power | at most 360 uW | 216 uW | tt | top | extracted | met |
+| function_typical | at most 10% | 4.0% | tt | top | extracted | met |
+| function_corners | at most 10% | 4.7% | fast | top | extracted | met |
 | model_agreement | at most 5% | not built | | phase | | pending |
 | fractional_spur (stretch) | at most -53 dBc | not built | | loop | | pending |
 | folded_noise (stretch) | printed | not built | | loop | | pending |
@@ -43,8 +43,8 @@ The project adds its own rows for the plan's budgets and the review's repairs:
 
 | Row | Limit | Result | Worst at | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| calibration_pulse_error | at most 0.05 uA | 0.241 uA | fast | forced_pulse | extracted | pending |
-| pulse_error_code0, 8, 15 | at most 0.05 uA | 0.191, 0.192, 0.208 uA | fast | forced_pulse | extracted | pending |
+| calibration_pulse_error | at most 0.05 uA | 0.073 uA (met at the other corners) | fs | forced_pulse | extracted | pending |
+| pulse_error_code0, 8, 15 | at most 0.05 uA | 0.046, 0.059, 0.071 uA | fs | forced_pulse | extracted | code 0 met, 8 and 15 pending |
 | half_lsb | within 0.02 uA | 0.016 uA | fs, -40 C | pump_dc | extracted | met |
 | dac_lsb | 0.25 to 0.35 uA | 0.295 to 0.309 uA | | pump_dc | extracted | met |
 | dac_span_negative, _positive | beyond -2.1, +2.1 uA | -2.22, +2.21 uA | sf, -40 C | pump_dc | extracted | met |
@@ -53,21 +53,21 @@ The project adds its own rows for the plan's budgets and the review's repairs:
 | s1_resistance | at most 400 ohm | 388 ohm | slow, -40 C | s1 | schematic | met |
 | s1_leakage | at most 5 nA at fast | 4.05 nA | fast | s1 | schematic | met |
 | cref_error | at most 1 mV | 0.17 mV | fast | cref | schematic | met |
-| phase_zero_repeat | at most 0.01 fC | 0.0019 fC | tt | phase | extracted | met |
+| phase_zero_repeat | at most 0.01 fC | 0.0028 fC | tt | phase | extracted | met |
 | pfd_hold | 1 | 1 | every corner | pfd | schematic | met |
 | comparator_offset | at most 8 mV (3 sigma) | -6.4 to +6.1 mV | tt, 30 seeds | comparator | schematic | met |
-| comparator_decision_rising, _falling | at most 50 ns | 5.2 ns | | comparator | schematic | met |
+| comparator_decision_rising, _falling | at most 50 ns | 5.6, 7.3 ns | slow, fs | comparator | schematic | met |
 | cosim_code, cosim_cycles, cosim_held | code 12, at most 64 cycles, 1 | 12, 27, 1 | every corner | cosim_smoke | logic | met |
-| cosim_precharge_lead, _edge | at least 90 ns, at most 1 ns | 99.6 ns, 0.06 ns | tt | cosim_smoke | logic | met |
+| cosim_precharge_lead, _edge | at least 90 ns, at most 1 ns | 99.5 ns, 0.14 ns | slow | cosim_smoke | logic | met |
 | core_mismatch_window (ledtrim_core.toml) | at most 0.8 uA | 0.224 uA | fast | core_dc | extracted | met |
 
-Other figures of the same run: the spread of I_UP - I_DN over the window is 0.017 to 0.089 uA on the extracted core, and 0.095 to 0.194 uA without the compensators (margins, schematic leaves); the reset pulse is 28 ns at tt (24 ns at fast, 39 ns at slow); S1 leaks 9.8 nA at fs and 125 C; the capacitance at VCTRL is 2.8 to 3.0 pF.
+Other figures of the same run: the spread of I_UP - I_DN over the window is 0.017 to 0.089 uA on the extracted core, and 0.095 to 0.194 uA without the compensators (margins, schematic leaves); the reset pulse is 28 ns at tt (24 ns at fast, 39 ns at slow); S1 leaks 9.8 nA at fs and 125 C; the capacitance at VCTRL is 2.76 to 2.98 pF.
 
 ### Drawn core
 
 ![ledtrim_core layout](doc/img/ledtrim_core_layout.png)
 
-ledtrim_core is one Magic cell of 325 x 306 um (99,382 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 9,943 fF of wiring capacitance (figure ledtrim_core.wiring_fF). The picture is made by `make layout-picture` from the GDS of `make layout`.
+ledtrim_core is one Magic cell of 325 x 317 um (102,907 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 10,046 fF of wiring capacitance (figure ledtrim_core.wiring_fF of the CI run). The picture is made by `make layout-picture` from the GDS of `make layout`.
 
 ### CI time
 
