@@ -18,7 +18,7 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-Every figure below comes from the CI run of this version (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml`), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The stack margins and the compensator's sensor come from a deck that builds the core from its schematic leaves, because device probes do not reach extracted devices. The mismatch rows at VDD/2 use 30 fixed seeds at tt. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+Every figure below comes from the CI run of commit 7d12dd7 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml`), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The stack margins and the compensator's sensor come from a deck that builds the core from its schematic leaves, because device probes do not reach extracted devices. The mismatch rows at VDD/2 use 30 fixed seeds at tt. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Worst at | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ ledtrim_core is one Magic cell of 325 x 317 um (102,907 um2), drawn by `layout/l
 
 ### CI time
 
-The CI run of this version, on a clean clone with an empty HOME, took 39 minutes on 8 cores (270 CPU-minutes). The phase bench, about 35 CPU-minutes a corner on the extracted core, is the longest run.
+The CI run of commit 7d12dd7, on a clean clone with an empty HOME, took 46 minutes on 8 cores (284 CPU-minutes), against the 30 minutes that CI aims at; later commits changed documentation only. The phase bench, about 35 CPU-minutes a corner on the extracted core, is the longest run. Every figure in the results above comes from that run.
 
 ## Quick start
 
