@@ -168,6 +168,11 @@ dc vctrl $&vlow $&edge 0.02
 if length(i(vctrl)) = points
   let spread = (vecmax(i(vctrl)) - vecmin(i(vctrl))) * 1e6
   let spread_plain = (vecmax(i(bplain)) - vecmin(i(bplain))) * 1e6
+  let compensated_ua = i(vctrl) * 1e6
+  let uncompensated_ua = i(bplain) * 1e6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata mismatch_curves.txt compensated_ua uncompensated_ua
 else
   let failures = failures + 1
 end

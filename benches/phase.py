@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from ledtrim import decks, measure, phase, spice
+from ledtrim import decks, measure, phase, pump_model, spice
 from ledtrim.measure import MeasureError
 
 
@@ -44,6 +44,10 @@ def main():
     # Find the trim code at VDD/2
     code, mismatches = decks.best_code(corner, corner.folder)
     spice.log(f"best code {code}, {mismatches[code]:.3f} uA")
+
+    # Take the model's parameters from runs of the same circuit, none at a nonzero phase error
+    parameters = pump_model.extract(corner, corner.folder, code)
+    pump_model.write_parameters(corner.folder / "pump.par", parameters, f"the phase bench at {corner.name}")
 
     # Build the phase schedule
     phases = phase.schedule()
@@ -89,6 +93,15 @@ def main():
         carry = " ".join(f"{excess * 1e15:8.4f}" for excess in analysis.carry[value])
         spice.log(f"  {value * 1e12:8.0f} ps  {charge * 1e15:9.4f} fC  carry-over {carry} fC")
 
+    # Run the model through the same schedule and compare net charges
+    model_charges = pump_model.run_phase_model(corner.folder, phases, corner.vdd / 2, code)
+    model = phase.analyse(phases, model_charges)
+    error, worst_phase = phase.model_error(analysis.points, model.points)
+    spice.log("model against transistors:")
+    for (value, measured), (_, predicted) in zip(analysis.points, model.points):
+        spice.log(f"  {value * 1e12:8.0f} ps  {measured * 1e15:9.4f} fC  model {predicted * 1e15:9.4f} fC  "
+                  f"({(predicted - measured) / abs(measured) * 100:+.2f} %)")
+
     print(f"time_points = {len(table['time'])}")
     print(f"best_code = {code}")
     print(f"offset_fc = {analysis.offset * 1e15:.5f}")
@@ -103,6 +116,9 @@ def main():
     print(f"dn_gain_ua = {result['dn_gain'] * 1e6:.4f}")
     print(f"worst_phase_ps = {result['worst_phase'] * 1e12:.1f}")
     print(f"linearity_pct = {result['worst_pct']:.4f}")
+    print(f"model_offset_fc = {model.offset * 1e15:.5f}")
+    print(f"model_worst_phase_ps = {worst_phase * 1e12:.1f}")
+    print(f"model_error_pct = {error:.4f}")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ SOURCES = [decks.ROOT / "benches" / "top_cosim.sv", decks.ROOT / "benches" / "to
 LOGIC_PINS = ("TRIM3", "TRIM2", "TRIM1", "TRIM0", "PFD_EN", "STROBE", "PUMP", "PRE", "CAL")
 
 RECORDED = ["v(REF)", "v(done)", "v(mark0)", "v(mark1)", "v(VCTRL)", "v(xana.xlf.vc1)", "i(vdd)",
-            "v(TRIM0)", "v(TRIM1)", "v(TRIM2)", "v(TRIM3)"]
+            "v(TRIM0)", "v(TRIM1)", "v(TRIM2)", "v(TRIM3)", "v(xana.VCAL)"]
 
 
 def compile_host(folder):

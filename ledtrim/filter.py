@@ -36,7 +36,7 @@ def capacitances(corner, folder):
             raise MeasureError(f"filter capacitance run printed no {name}")
     c2 = PROBE_CURRENT * FIRST_READ / found["early"]
     c1 = (PROBE_CURRENT * LAST_READ - c2 * found["late_ctrl"]) / found["late_c1"]
-    if not (1e-12 < c2 < 5e-12 and 10e-12 < c1 < 40e-12):
+    if not (0.05e-12 < c2 < 5e-12 and 10e-12 < c1 < 40e-12):
         raise MeasureError(f"filter capacitances out of range: C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF")
     return c1, c2
 

@@ -203,6 +203,26 @@ def carry_figures(analysis, magnitude=CARRY_FIGURE, cycles=2):
     return found
 
 
+def model_error(transistor, model):
+    """Largest difference of the model's net charge from the transistors', in percent of the transistors' charge.
+
+    Both are lists of (phase error, net charge) in the same order. Returns the
+    percentage and the phase error where it is largest.
+    """
+    if len(transistor) != len(model) or not transistor:
+        raise MeasureError("the model and the transistors need the same phase errors")
+    worst, where = -1.0, None
+    for (phase, measured), (model_phase, predicted) in zip(transistor, model):
+        if phase != model_phase:
+            raise MeasureError(f"phase errors differ: {phase:.4g} s against {model_phase:.4g} s")
+        if not (math.isfinite(measured) and math.isfinite(predicted)) or measured == 0:
+            raise MeasureError(f"no usable charge at {phase * 1e12:.0f} ps")
+        error = abs(predicted - measured) / abs(measured) * 100
+        if error > worst:
+            worst, where = error, phase
+    return worst, where
+
+
 def point_name(value):
     """Figure name of the net charge at one phase error, such as charge_up_20ps_fc."""
     return f"charge_{'up' if value > 0 else 'dn'}_{abs(value) * 1e12:.0f}ps_fc"

@@ -47,7 +47,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -480 0 0 {name=C1 model=cap_mim_m3_1 W=31.
 C {lab_pin.sym} 500 -510 0 0 {name=l13 lab=VC1}
 C {lab_pin.sym} 500 -450 0 0 {name=l14 lab=VSS}
 T {20 pF in ten 2 pF units, 150 kHz and 60 deg} 540 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=l15 lab=VCTRL}
 C {lab_pin.sym} 500 -270 0 0 {name=l16 lab=VSS}
-T {1.5 pF, third pole} 540 -320 0 0 0.2 0.2 {}
+T {0.11 pF, with 1.43 pF of varactor, S1 and pump output 1.54 pF at VCTRL} 540 -320 0 0 0.2 0.2 {}

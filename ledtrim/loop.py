@@ -1,0 +1,261 @@
+"""Fractional-N loop runs on the pump model"""
+
+import cmath
+import math
+import pathlib
+import subprocess
+import time
+
+import numpy
+
+from ledtrim import measure, pump_model, spectrum, spice
+from ledtrim.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LOOP_MODEL = ROOT / "model" / "ledtrim_loop.sv"
+PUMP_MODEL = ROOT / "model" / "ledtrim_pump.sv"
+
+F_REF = 5e6
+PERIOD = 1 / F_REF
+KVCO = 100e6
+BAND_LOW = 2.40e9
+BAND_STEP = 20e6
+BANDS = 6
+FRACTION_BITS = 20
+MODULUS = 1 << FRACTION_BITS
+PROBE_FREQUENCY = 1e6
+HARMONICS = 3
+SETTLE_DRIFT = 0.2e-3
+DRIFT_SPAN = 8192
+
+
+def band(n_int, fraction):
+    """Index of the coarse band nearest N times F_REF."""
+    target = (n_int + fraction / MODULUS) * F_REF
+    return min(max(int(math.floor((target - BAND_LOW) / BAND_STEP + 0.5)), 0), BANDS - 1)
+
+
+def settled_offset(n_int, fraction):
+    """VCTRL minus VDD/2 in lock on the nearest band."""
+    target = (n_int + fraction / MODULUS) * F_REF
+    return (target - BAND_LOW - band(n_int, fraction) * BAND_STEP) / KVCO
+
+
+def filter_impedance(frequency, r1, c1, c2):
+    """Impedance at VCTRL of R1 in series with C1, C2 across."""
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def open_loop(frequency, r1, c1, c2, gain, n):
+    """Open-loop gain of the type-2 loop with the pump's gain in A, KVCO and divide ratio n."""
+    s = 2j * math.pi * frequency
+    return gain * KVCO * filter_impedance(frequency, r1, c1, c2) / (s * n)
+
+
+def crossover(r1, c1, c2, gain, n):
+    """Unity-gain frequency in Hz of the open loop and its phase margin in degrees."""
+    low, high = 1e2, 1e9
+    if not abs(open_loop(low, r1, c1, c2, gain, n)) > 1 > abs(open_loop(high, r1, c1, c2, gain, n)):
+        raise MeasureError("the open loop does not cross unity between 100 Hz and 1 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(middle, r1, c1, c2, gain, n)) > 1:
+            low = middle
+        else:
+            high = middle
+    frequency = math.sqrt(low * high)
+    margin = 180 + math.degrees(cmath.phase(open_loop(frequency, r1, c1, c2, gain, n)))
+    return frequency, margin
+
+
+def filter_resistance(corner, folder, c2):
+    """R1 of loop_filter at the corner from its admittance at 1 MHz with C2 taken off.
+
+    Once jwC2 is removed, what is left is R1 in series with C1, whose real part is R1.
+    """
+    deck = "\n".join([
+        "* loop filter resistance",
+        corner.preamble(),
+        "xlf VCTRL 0 loop_filter",
+        "vprobe VCTRL 0 dc {vdd/2} ac 1",
+        ".control",
+        f"ac lin 1 {PROBE_FREQUENCY:.6e} {PROBE_FREQUENCY:.6e}",
+        "let admittance_real = real(-i(vprobe))",
+        "let admittance_imag = imag(-i(vprobe))",
+        "echo \"admittance_real = $&admittance_real\"",
+        "echo \"admittance_imag = $&admittance_imag\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    found, _ = spice.run(folder, "filter_resistance", deck)
+    if "admittance_real" not in found or "admittance_imag" not in found:
+        raise MeasureError("filter resistance run printed no admittance")
+    omega = 2 * math.pi * PROBE_FREQUENCY
+    series = 1 / complex(found["admittance_real"], found["admittance_imag"] - omega * c2)
+    r1, c1 = series.real, -1 / (omega * series.imag) if series.imag < 0 else float("nan")
+    if not 10e3 < r1 < 10e6:
+        raise MeasureError(f"filter resistance out of range: {r1:.4g} ohm")
+    return r1, c1
+
+
+def doubled_parameters(text):
+    """A pump parameter file with the UP-DN mismatch of every DC row doubled: I_UP' = I_DN + 2 (I_UP - I_DN)."""
+    lines, rows = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "dc":
+            try:
+                volts, up, dn = (float(word) for word in words[1:4])
+            except ValueError as error:
+                raise MeasureError(f"bad dc row in the pump parameters: {line}") from error
+            line = f"dc {volts:.6f} {dn + 2 * (up - dn):.9e} {dn:.9e}"
+            rows += 1
+        lines.append(line)
+    if rows < 2:
+        raise MeasureError("the pump parameters hold no DC table")
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    """Named values of a pump parameter file, DC rows left out."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and not words[0].startswith("#"):
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError as error:
+                raise MeasureError(f"bad value in {path}: {line}") from error
+    for name in ("code", "gain_up", "gain_dn"):
+        if name not in values:
+            raise MeasureError(f"{path} has no {name}")
+    return values
+
+
+def pump_gain(values):
+    """Small-signal gain of the model pump in A, the mean of the branch gains."""
+    return (values["gain_up"] + values["gain_dn"]) / 2
+
+
+def reference_spur(path, r1, c1, c2):
+    """Reference spur in dBc from one zero-phase cycle of the current into OUT.
+
+    The 5 MHz component of the current through the filter impedance gives the
+    VCTRL ripple V1, which frequency-modulates the VCO to a peak phase of
+    KVCO V1 / F_REF.
+    """
+    table = measure.read_table(path, ["time", "i(vhold)"])
+    time_points, current = table["time"], table["i(vhold)"]
+    last = pump_model.PERIOD / 2 + (pump_model.ZERO_CYCLES - 2) * pump_model.PERIOD
+    start = last - pump_model.WINDOW_LEAD
+    stop = start + PERIOD
+    omega = 2 * math.pi * F_REF
+    cosine = measure.integrate(time_points, current * numpy.cos(omega * time_points), start, stop)
+    sine = measure.integrate(time_points, current * numpy.sin(omega * time_points), start, stop)
+    amplitude = 2 / PERIOD * math.hypot(cosine, sine)
+    ripple = amplitude * abs(filter_impedance(F_REF, r1, c1, c2))
+    beta = KVCO * ripple / F_REF
+    return spectrum.dbc(beta ** 2 / 2), amplitude, ripple
+
+
+def fractional_frequencies(fraction, count=HARMONICS):
+    """Offsets of the first fractional harmonics, folded into 0 to F_REF/2."""
+    offsets = []
+    for harmonic in range(1, count + 1):
+        offset = (harmonic * fraction % MODULUS) / MODULUS * F_REF
+        offsets.append(min(offset, F_REF - offset))
+    return offsets
+
+
+def compile_loop(folder):
+    """Compile the loop and the pump model into the run folder."""
+    program = pathlib.Path(folder) / "ledtrim_loop.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(LOOP_MODEL), str(PUMP_MODEL)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"ledtrim_loop did not compile: {done.stderr.strip()}")
+    return program
+
+
+class Run:
+    """One loop run in its own folder, since the pump model reads pump.par where it runs."""
+
+    def __init__(self, folder, name, parameters, settings):
+        self.name = name
+        self.folder = pathlib.Path(folder) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "pump.par").write_text(parameters)
+        self.arguments = [f"+{key}={value}" for key, value in settings.items()] + ["+out=phase.txt"]
+        self.process = None
+        self.started = None
+        self.seconds = None
+
+    def start(self, program):
+        self.started = time.monotonic()
+        self.log = open(self.folder / "loop.log", "w")
+        self.process = subprocess.Popen(["vvp", "-n", str(program)] + self.arguments, cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        code = self.process.wait()
+        self.log.close()
+        self.seconds = time.monotonic() - self.started
+        text = (self.folder / "loop.log").read_text()
+        if code != 0 or "FATAL" in text or "$finish called" not in text:
+            raise MeasureError(f"loop run {self.name} failed; see {self.folder / 'loop.log'}")
+        spice.log(f"loop run {self.name}: {self.seconds:.1f} s")
+        return self.folder / "phase.txt"
+
+
+def run_all(program, runs, workers):
+    """Run the loop runs, at most workers at a time, and return their records by name."""
+    records, waiting, active = {}, list(runs), []
+    try:
+        while waiting or active:
+            while waiting and len(active) < workers:
+                run = waiting.pop(0)
+                run.start(program)
+                active.append(run)
+            run = active.pop(0)
+            records[run.name] = run.finish()
+    finally:
+        for run in active:
+            run.process.kill()
+            run.process.wait()
+    return records
+
+
+def analyse(path, fraction, rate=F_REF):
+    """Spectrum, worst spur and lock figures of one loop record.
+
+    The worst spur is the larger of any tone that stands clear of the noise and
+    the lobe levels at the first fractional harmonics, where a fractional spur
+    must fall. A harmonic under the noise reads as the noise in its lobe, an
+    upper bound.
+    """
+    phase, vctrl, offset = spectrum.read_record(path)
+    if phase.size > 2 * DRIFT_SPAN:
+        drift = float(numpy.mean(vctrl[-DRIFT_SPAN:]) - numpy.mean(vctrl[:DRIFT_SPAN]))
+        if abs(drift) > SETTLE_DRIFT:
+            raise MeasureError(f"VCTRL drifts by {drift * 1e3:.3f} mV over the record of {path}; the loop has not settled")
+    else:
+        drift = float("nan")
+    found = spectrum.phase_spectrum(phase, rate)
+    spurs = spectrum.find_spurs(found)
+    candidates = [(spur.dbc, spur.frequency, True) for spur in spurs]
+    for frequency in fractional_frequencies(fraction):
+        index = int(round(frequency / found.resolution))
+        if spectrum.LOWEST_BIN <= index < found.power.size - spectrum.LOBE:
+            level = spectrum.dbc(spectrum.tone_power(found, index))
+            clear = any(abs(spur.frequency - found.frequency[index]) < found.resolution / 2 for spur in spurs)
+            candidates.append((level, float(found.frequency[index]), clear))
+    if not candidates:
+        raise MeasureError(f"no spur candidate in {path}")
+    worst = max(candidates)
+    return {"spectrum": found, "spurs": spurs, "worst_dbc": worst[0], "worst_hz": worst[1], "worst_clear": worst[2],
+            "lock_ps": float(numpy.mean(offset)) * 1e12, "vctrl": float(numpy.mean(vctrl)), "drift": drift}
