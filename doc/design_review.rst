@@ -193,64 +193,64 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - high
      - The pfd's own on-time shift against phase error is measured in normal use (pin timing only, at 30 ps, 300 ps and 3 ns of either sign), and each branch's charge against on-time comes from forced pulses of several widths beside the other branch's zero-phase pulse.
      - Bench phase, row model_agreement, with the error at every point in its log.
-     - RESULT_24
+     - phase (CI run): model_error_pct MODEL_ERRORS. The remaining miss of 2 to 3 %, nearly the same at every phase error, is an interaction of the branches that forced pulses can't show (``failures/model-small-phase-gain.rst``).
    * - 25
      - The loop samples the phase once per reference cycle, so it can't show the 5 MHz reference spur, and a smaller C2 raises it (about -17 dBc at tt with 1.54 pF at VCTRL).
      - high
      - The loop bench prints reference_spur_dbc from the 5 MHz part of the zero-phase transistor current through the filter impedance. The filter keeps its two poles, because the specification sets 150 kHz and 60 degrees with the measured load; the datasheet gives the figure, and a third pole is left to the synthesizer.
      - Bench loop, figure reference_spur_dbc.
-     - RESULT_25
+     - loop at tt (development run): -16.3 dBc. It stays as a printed figure in the datasheet.
    * - 26
      - C2 of 0.11 pF fails the top bench's range check of C2 (1 to 5 pF), and no bench measures R1, which moves by about 14 % over the corners.
      - medium
      - The range check admits 0.05 to 5 pF. The loop bench measures R1 from the filter's admittance at 1 MHz and prints bandwidth and phase margin at every corner.
      - Benches top and loop at every corner.
-     - RESULT_26
+     - top at tt (development run): C2 0.119 pF, 1.544 pF at VCTRL, function 3.4 %. loop (CI run): BANDWIDTHS.
    * - 27
      - A spur between two bins of a Hann record reads up to 1.4 dB low, a word of 493.5 puts its spur at 2.5 MHz, and 484.25 folds its third harmonic onto its first.
      - medium
      - Every fractional word is a multiple of 16 in 2^20, so its harmonics fall on bins, the spur is the power summed over the main lobe, and the words avoid halves and quarters.
      - ``tests/test_spectrum.py`` (tones on a bin and at half a bin, within 0.5 dB).
-     - RESULT_27
+     - ``tests/test_spectrum.py`` passes: tones on a bin and at half a bin read within 0.5 dB.
    * - 28
      - The model would count the zero-phase offset twice, once in the branch charges and once as a term, and nothing checks it, although it sets the phase at which the loop locks.
      - medium
      - One static term makes the model's zero-phase charge equal to the measured offset at VDD/2. The phase bench prints the model's offset and the loop bench the lock phase.
      - Benches phase (model_offset_fc) and loop (lock_phase_ps).
-     - RESULT_28
+     - phase at tt (development run): the model's zero-phase charge is -12.93 fC, as measured. loop at tt: lock at 512 ps.
    * - 29
      - Folded noise integrated from 1 kHz to 100 kHz is ruled by the top of the band, where the modulator's own noise is, so 28 dB of folding at 10 kHz reads as 1 dB.
      - medium
      - The folded noise is integrated from 1 kHz to 20 kHz.
      - Bench loop, row folded_noise.
-     - RESULT_29
+     - loop at tt (development run): 28.7 dB over the ideal pump from 1 kHz to 20 kHz.
    * - 30
      - The plan did not say which phase the spur is read from (radians or cycles, VCO or divider, peak or rms), which moves the figure by up to 54 dB.
      - medium
      - The spur is read from the VCO phase in radians, as 20 log(beta/2) for a tone of peak beta.
      - ``tests/test_spectrum.py`` (a tone of 2 mrad reads -60 dBc).
-     - RESULT_30
+     - ``tests/test_spectrum.py`` passes: 2 mrad reads -60 dBc.
    * - 31
      - The pump-noise estimate was missing, and the reset pulse is 28 ns at tt, not the 8 ns of the first plan, so the pump conducts about 14 % of the period in lock.
      - medium
      - Bench pump_noise gives the output current noise from 1 kHz to 10 MHz and checks that a poly resistor makes 4kTR of noise in the same run. The current-noise power is scaled by the conducting fraction.
      - Bench pump_noise at every corner.
-     - RESULT_31
+     - pump_noise at tt (development run): 11.2 pA/rtHz at 100 kHz, 68 pA/rtHz at 1 kHz; the lone poly resistor gives 1.000 of 4kTR.
    * - 32
      - The carry-over grows with the phase error and differs by sign (0.14 fC a nanosecond of UP lead, 0.006 for DN), so a fixed share of the tail cancels on the clean-cycle line.
      - low
      - The next cycle takes a carry-over in proportion to each branch's on-time beyond its zero-phase width, measured from the W0 pulse after each wide forced pulse. The model's charges pass through the phase bench's own analysis.
      - Bench phase, row model_agreement.
-     - RESULT_32
+     - phase at tt: the carry-over of the forced pulses is 0.23 fC a nanosecond for UP and 0.11 for DN, and the model's net charges pass through ``phase.analyse``.
    * - 33
      - Six words with three pump variants at five corners exceed the loop's budget of 2 CPU-minutes a corner.
      - low
      - The ideal and doubled-mismatch pumps run on the worst word alone.
      - The loop bench's log, timed.
-     - RESULT_33
+     - loop at tt (development run): six words in 45 s and four variants in 33 s, two at a time, after about 15 minutes of parameter runs.
    * - 34
      - The loop stays within 0.1 V of VDD/2, where the mismatch is smallest, and the scaling of the branches with VCTRL is never exercised.
      - low
      - The worst word also runs with its band moved so that VCTRL settles 0.25 V off VDD/2 on either side.
      - Bench loop, figure spur_window_edge_dbc.
-     - RESULT_34
+     - loop at tt (development run): -48.6 dBc with VCTRL at 0.65 V and 1.15 V, against -48.6 dBc at 0.91 V.

@@ -134,10 +134,12 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | comparator | xschem | StrongARM latch and NOR latch, clocked by STROBE |
 | cal_route | xschem | S1 (standard NMOS, low-threshold PMOS), S2, S3, S3R, Ccal and Cref (2 pF cap_mim_m3_1 each) |
 | vhalf | xschem | res_high_po divider with MIM decoupling |
-| loop_filter | xschem | R1 200 kohm (res_high_po) with C1 20 pF, C2 1.5 pF (cap_mim_m3_1) |
+| loop_filter | xschem | R1 200 kohm (res_high_po) with C1 20 pF, C2 0.12 pF (cap_mim_m3_1), 1.54 pF at VCTRL with the varactor, S1 and the pump output |
 | ledtrim_core | SPICE, drawn | cp_core, trim_dac and both compensators, drawn as one Magic cell by `layout/ledtrim_core.tcl` and simulated extracted |
 | ledtrim_analog | SPICE | every analog block with estimated wire loads |
 | ledtrim_cal | SystemVerilog | calibration state machine |
+| ledtrim_pump | SystemVerilog model | real-number model of the PFD and pump (`doc/model.rst`) |
+| ledtrim_loop | SystemVerilog model | behavioural fractional-N loop with a 20-bit MASH 1-1-1 around the pump model |
 
 ### Benches
 
@@ -153,6 +155,11 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
 | pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
 | cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
+| phase (model) | the pump model's parameters from runs of the same circuit at the same corner (DC sweep, zero-phase cycles, on-times at the pins, forced pulses), then the model in Icarus through the phase schedule against the transistors |
+| loop | the loop filter and the capacitance at VCTRL measured at the corner, the pump model's parameters as in phase, six fractional words on the behavioural loop, the worst word again with an ideal pump, with the mismatch doubled and at the window edges |
+| pump_noise | .noise of the extracted core with UP and DN on at VDD/2, and a check that a poly resistor makes its 4kTR of noise |
+| logic | the self-checking testbench of ledtrim_cal around the pump model, Ccal and a comparator model, and the reset test that fails on any unknown output, in Icarus |
+| flow | ledtrim_cal through the kit's stock OpenROAD flow for sky130_fd_sc_hd, timed at the slow and fast corners with a 5% derate |
 
 The top bench reads the charge delivered as C1 V(C1) + C V(VCTRL), with C1 and all the capacitance at VCTRL (C2, the VCO varactor and the pump output) measured at the corner. Reset, clocks and every logic output reach the analog blocks through sky130_fd_sc_hd buffers. The calibration logic and the bench's divider stimulus run in one Icarus simulation, because an ngspice process can host only one.
 
@@ -166,9 +173,11 @@ Design failures met on the way are noted in `doc/failures/`, and the review of t
 | `spice/` | hand-written levels above the leaves: `ledtrim_core`, `ledtrim_analog` |
 | `layout/` | `ledtrim_core.tcl`, the Magic script that draws the core, and the script of its picture |
 | `rtl/` | calibration logic `ledtrim_cal` and its d_cosim wrapper |
-| `benches/` | ngspice decks and the command benches `phase.py` and `top.py` |
-| `ledtrim/` | measurements used by the command benches, and the finger merge of the extracted core |
+| `model/` | real-number models of the PFD and pump and of the fractional-N loop |
+| `flow/` | OpenROAD flow configuration and constraints of ledtrim_cal |
+| `benches/` | ngspice decks and the command benches (`phase.py`, `top.py`, `loop.py`, `logic.py`, `flow.py`) |
+| `ledtrim/` | measurements used by the command benches, the pump model's parameter runs, the spectrum and spur finder, the finger merge of the extracted core, and the datasheet's plots |
 | `runs/` | recorded runs outside CI: crossed corners, calibration at mismatch seeds, best codes of the mismatch run |
 | `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (`ledtrim.toml` for every row, `ledtrim_core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | design review table, layout, crossed corners and design failure notes |
+| `doc/` | datasheet, model and loop, design review table, layout, crossed corners and design failure notes |
