@@ -64,3 +64,24 @@ Pump noise
 ----------
 
 Bench pump_noise runs .noise on the extracted core with UP and DN on and OUT held at VDD/2, and gives the output current noise from 1 kHz to 10 MHz. The same run checks that a lone res_high_po makes its 4kTR of noise. In lock the pump conducts only for the reset pulse and the static phase offset, so the noise power is scaled by that fraction of the period, about 14 % at tt. ngspice has no periodic noise analysis, so this is an estimate from .noise.
+
+Planted faults
+--------------
+
+Two planted faults guard the model and the logic. Each is a patch that sign-off applies to a copy of the project, and its first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Effect on the model
+   * - up_source_fingers
+     - The UP source of cp_core has 60 fingers instead of 75, in the schematic and the layout alike, so LVS still matches.
+     - row mismatch_window (2.06 uA at tt, 125 C)
+     - In a parameter run of the patched core at tt the best code went from 7 to 15, the model's zero-phase offset from -12.93 to -72.78 fC, and its net charge at +5 ns from 125.8 to 118.6 fC (-5.8 %).
+   * - cmp_polarity_inverted
+     - ledtrim_cal keeps a bit when VCAL rose instead of when it fell.
+     - row logic_bench (every known-answer case ends on the wrong code)
+     - none; the fault is in the logic

@@ -101,20 +101,7 @@ def filter_resistance(corner, folder, c2):
 
 def doubled_parameters(text):
     """A pump parameter file with the UP-DN mismatch of every DC row doubled: I_UP' = I_DN + 2 (I_UP - I_DN)."""
-    lines, rows = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == "dc":
-            try:
-                volts, up, dn = (float(word) for word in words[1:4])
-            except ValueError as error:
-                raise MeasureError(f"bad dc row in the pump parameters: {line}") from error
-            line = f"dc {volts:.6f} {dn + 2 * (up - dn):.9e} {dn:.9e}"
-            rows += 1
-        lines.append(line)
-    if rows < 2:
-        raise MeasureError("the pump parameters hold no DC table")
-    return "\n".join(lines) + "\n"
+    return pump_model.rewrite_up(text, lambda volts, up, dn: dn + 2 * (up - dn))
 
 
 def read_parameters(path):
@@ -123,14 +110,11 @@ def read_parameters(path):
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and not words[0].startswith("#"):
-            try:
-                values[words[0]] = float(words[1])
-            except ValueError as error:
-                raise MeasureError(f"bad value in {path}: {line}") from error
+    named, _ = pump_model.parse_parameters(text)
+    try:
+        values = {name: float(value) for name, value in named.items()}
+    except ValueError as error:
+        raise MeasureError(f"bad value in {path}: {error}") from error
     for name in ("code", "gain_up", "gain_dn"):
         if name not in values:
             raise MeasureError(f"{path} has no {name}")

@@ -50,11 +50,16 @@ def pfd_and_core(code, up_pins=("UP", "UPB"), dn_pins=("DN", "DNB")):
 
 def clock(name, node, edges, vdd, high=PERIOD / 2):
     """PWL source of a clock with the given rising edges."""
+    return phase.format_pwl(name, node, phase.clock_pwl(edges, vdd, high, EDGE))
+
+
+def varied_clock(starts, highs, vdd):
+    """PWL points of a clock whose high time changes from cycle to cycle."""
     points = [(0.0, 0.0)]
-    for rise in edges:
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (rise + high - EDGE / 2, vdd), (rise + high + EDGE / 2, 0.0)]
-    words = " ".join(f"{time:.12e} {value:.6g}" for time, value in points)
-    return f"{name} {node} 0 pwl({words})\n"
+    for start, high in zip(starts, highs):
+        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, vdd), (start + high - EDGE / 2, vdd),
+                   (start + high + EDGE / 2, 0.0)]
+    return points
 
 
 def dc_tables(corner, folder, code):
@@ -262,11 +267,7 @@ def forced_branch(corner, folder, code, branch, width):
     for extra in EXTRA_WIDTHS:
         highs += [width + extra, width]
     starts = [PERIOD + index * PERIOD for index in range(len(highs))]
-    points = [(0.0, 0.0)]
-    for start, high in zip(starts, highs):
-        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, corner.vdd), (start + high - EDGE / 2, corner.vdd),
-                   (start + high + EDGE / 2, 0.0)]
-    stimulus = ("vref_pwl ref_pwl 0 pwl(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")\n"
+    stimulus = (phase.format_pwl("vref_pwl", "ref_pwl", varied_clock(starts, highs, corner.vdd))
                 + "vdiv_pwl div_pwl 0 dc 0\nvpfd_en PFD_EN 0 dc 0\nvpump_drive pump_drive 0 dc {vdd}\n"
                 + f"xbuffer_pump pump_drive 0 0 VDD VDD PUMP {decks.BUFFER}\n")
     stop = starts[-1] + PERIOD
@@ -403,3 +404,37 @@ def read_cycle_charges(path, count):
     if not all(math.isfinite(charge) for charge in charges):
         raise MeasureError(f"{path} holds a charge that is not finite")
     return charges
+
+
+def parse_parameters(text):
+    """Named values and DC rows of a parameter file, each as text, with comments left out."""
+    values, rows = {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "dc" and len(words) == 4:
+            rows.append(words[1:])
+        elif words[0] != "dc" and len(words) == 2:
+            values[words[0]] = words[1]
+        else:
+            raise MeasureError(f"bad parameter line: {line}")
+    if len(rows) < 2:
+        raise MeasureError("the parameter file holds fewer than two dc rows")
+    return values, rows
+
+
+def rewrite_up(text, current):
+    """The parameter file with each DC row's UP current replaced by current(volts, up, dn)."""
+    parse_parameters(text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "dc":
+            try:
+                volts, up, dn = (float(word) for word in words[1:])
+            except ValueError as error:
+                raise MeasureError(f"bad dc row: {line}") from error
+            line = f"dc {words[1]} {current(volts, up, dn):.12e} {words[3]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
