@@ -106,7 +106,89 @@ The plots are made by ``make datasheet`` from the figures and waveforms of the s
 Loop and noise
 --------------
 
-LOOP
+The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit CICOMMIT).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - R1 (kohm)
+     - 200
+     - 214
+     - 187
+     - 212
+     - 212
+   * - capacitance at VCTRL (pF)
+     - 1.54
+     - 1.19
+     - 1.58
+     - 1.46
+     - 1.57
+   * - crossing at N = 490 (kHz)
+     - 152
+     - 162
+     - 146
+     - 160
+     - 158
+   * - phase margin (degrees)
+     - 60.1
+     - 64.7
+     - 57.9
+     - 60.7
+     - 59.7
+   * - phase error in lock (ps, REF leading)
+     - 512
+     - 453
+     - 979
+     - 637
+     - 721
+   * - worst fractional spur, model pump (dBc)
+     - -48.6
+     - -47.2
+     - -48.6
+     - -48.8
+     - -49.3
+   * - the same word, ideal pump (dBc)
+     - -48.5
+     - -47.1
+     - -48.4
+     - -48.7
+     - -49.2
+   * - the same word, mismatch doubled (dBc)
+     - -48.7
+     - -47.3
+     - -48.6
+     - -48.7
+     - -49.3
+   * - the same word, VCTRL 0.25 V off VDD/2 (dBc)
+     - -48.6
+     - -47.1
+     - -48.6
+     - -48.8
+     - -49.3
+   * - folded noise, 1 to 20 kHz, against the ideal pump (dB)
+     - 28.7
+     - 32.5
+     - 6.5
+     - 19.8
+     - 11.5
+   * - reference spur at 5 MHz, estimate (dBc)
+     - -16.3
+     - -12.6
+     - -18.7
+     - -13.7
+     - -15.8
+
+The worst word at every corner is N = 492.13 (a fraction of 136,320 in 2^20), whose worst tone lies at 1756 kHz. It reads the same within 0.3 dB with an ideal pump and with the mismatch doubled, so the pump causes none of it. The modulator's own sequence carries it: the open-loop phase of the 20-bit MASH 1-1-1 at this word, with its first accumulator started at 1, holds a tone at 1756 kHz about 10 dB over the noise around it. The stretch limit of -53 dBc is missed by 4 to 6 dB at every corner.
+
+The folded noise is large because the loop locks where the pump's static offset is balanced, 0.45 to 0.98 ns from zero phase, and the modulator moves the divider's edge by up to 0.8 ns either way (1.96 VCO cycles at this word), which carries the pump across zero phase, where the PFD's on-time shift bends the charge curve by about 3 %.
+
+The reference spur is an estimate from the 5 MHz part of the zero-phase transistor current of one cycle (the UP branch turns on more slowly than DN, so the cycle's current swings by about 15 uA for a few nanoseconds) through the filter's impedance. The loop model, which steps once per reference cycle, can't show it. With 1.54 pF at VCTRL the second-order filter leaves it at -13 to -19 dBc, so the synthesizer needs a further pole between VCTRL and the VCO.
 
 Pump noise
 ~~~~~~~~~~
