@@ -22,6 +22,7 @@ Mismatch samples are left out, and the DC rows are taken at the corner's own tem
 
 The benches were pump_dc, margins, s1, forced_pulse, cref, pfd, comparator and the capacitance and read-back part of the top bench (top_capacitance).
 The calibration transient of the top bench was not run at the crossings.
+The run predates the cut of the loop filter's C2 from 1.5 pF to 0.12 pF, and top_capacitance has not been rerun at the crossings since, so its capacitances at VCTRL are those of the larger C2. The other benches do not include the loop filter.
 The figures are from a run of ``make crossed`` on this version of the drawn core (switch tracks kept from the bias nodes and the UP side's from the DN side's, PMOS gate capacitors balancing the DN tail); it took 29 minutes with three runs at a time.
 
 Every block works at every crossing, and every row is met except two forced-pulse rows at ff, 1.62 V and 125 C, which are open at the locked corners too.

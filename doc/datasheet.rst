@@ -74,7 +74,7 @@ The DC rows also run at -40, 27 and 125 C at every corner, and the matching rows
 Results
 -------
 
-SUMMARY
+The table holds every row of the specification and the project's own rows, as the worst figure over the five corners and, where a row asks, over -40, 27 and 125 C and the 30 mismatch seeds. ``make datasheet`` writes it from the sign-off run that it names. The source column says whether a figure comes from the model, the schematic, the schematic leaves of the core or the extracted core. Three rows of the forced calibration pulses miss at fs by up to 0.023 uA. The calibrated code still lands within 1 LSB of the best code at every corner (row calibration_code), and the four recorded attempts are in ``failures/calibration-pulse-error.rst``.
 
 .. include:: results.rst
 
@@ -106,7 +106,7 @@ The plots are made by ``make datasheet`` from the figures and waveforms of the s
 Loop and noise
 --------------
 
-The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit CICOMMIT).
+The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit 64f4d49).
 
 .. list-table::
    :header-rows: 1
@@ -193,4 +193,70 @@ The reference spur is an estimate from the 5 MHz part of the zero-phase transist
 Pump noise
 ~~~~~~~~~~
 
-NOISE
+Bench pump_noise runs .noise on the extracted core with UP and DN on and OUT held at VDD/2. ngspice has no periodic noise analysis and its devices are silent in transient, so the pump's share of the in-band phase noise is an estimate: the output current noise density i_n of the bench, scaled by the fraction d of the period in which the pump conducts in lock (the reset pulse W0 and the phase error in lock), and referred to the VCO as
+
+    L = 10 log( (2 pi N i_n)^2 d / (2 I^2) )
+
+with N = 490 and I the model's pump gain. The core's bias comes from IREF through mirrors and holds no poly resistor, and the same run checks that a lone res_high_po makes its 4kTR of noise, so that the resistors of VHALF and the loop filter are known to be noisy in ngspice.
+
+The table gives the figures of bench pump_noise (extracted core, .noise) with d from the reset pulse of the phase bench's parameter runs and the phase error in lock of bench loop, both of the same corner in the CI run of commit 64f4d49. L is the estimate at 2.45 GHz (N = 490).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - sf
+     - fs
+   * - i_n at 1 kHz (pA/rtHz)
+     - 68.0
+     - 74.1
+     - 61.3
+     - 59.3
+     - 60.4
+   * - i_n at 10 kHz (pA/rtHz)
+     - 26.2
+     - 28.4
+     - 23.7
+     - 23.0
+     - 23.4
+   * - i_n at 100 kHz (pA/rtHz)
+     - 11.2
+     - 11.8
+     - 10.6
+     - 10.3
+     - 10.4
+   * - i_n at 1 MHz (pA/rtHz)
+     - 6.8
+     - 6.6
+     - 7.0
+     - 6.8
+     - 6.9
+   * - conducting fraction d
+     - 0.143
+     - 0.201
+     - 0.123
+     - 0.198
+     - 0.182
+   * - L at 10 kHz (dBc/Hz)
+     - -61.4
+     - -59.0
+     - -63.0
+     - -61.1
+     - -61.3
+   * - L at 100 kHz (dBc/Hz)
+     - -68.8
+     - -66.7
+     - -70.0
+     - -68.1
+     - -68.3
+   * - lone res_high_po against 4kTR
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+
+The noise density falls by a factor of about 2.5 a decade up to 100 kHz, close to flicker noise, and flattens above 1 MHz. The long reset pulse, which settles both branches and removes the dead zone, makes the pump conduct for 12 to 20 % of the period, so it adds 8 to 10 dB over a pump that conducts for 2 % of it.

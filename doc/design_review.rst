@@ -160,7 +160,7 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - A shorter phase schedule; the drawn core is simulated with its parallel fingers merged (``failures/extracted-core-speed.rst``); mismatch samples of pump_dc stop after the code search.
      - The CI run, timed.
-     - 46 minutes on 8 cores, 284 CPU-minutes (CI run of commit 7d12dd7), still above the 30 minutes aimed at.
+     - 47 minutes on 8 cores, 343 CPU-minutes (CI run of commit 64f4d49, with the model's parameter runs in the phase and loop benches), still above the 30 minutes aimed at.
    * - 23
      - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
      - high
@@ -193,19 +193,19 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - high
      - The pfd's own on-time shift against phase error is measured in normal use (pin timing only, at 30 ps, 300 ps and 3 ns of either sign), and each branch's charge against on-time comes from forced pulses of several widths beside the other branch's zero-phase pulse.
      - Bench phase, row model_agreement, with the error at every point in its log.
-     - phase (CI run): model_error_pct MODEL_ERRORS. The remaining miss of 2 to 3 %, nearly the same at every phase error, is an interaction of the branches that forced pulses can't show (``failures/model-small-phase-gain.rst``).
+     - phase (CI run): model_error_pct 3.92 % at tt, 3.00 % at slow, 4.29 % at fast, 3.24 % at sf and 3.46 % at fs, met at every corner. The remaining miss of 2 to 3 %, nearly the same at every phase error, is an interaction of the branches that forced pulses can't show (``failures/model-small-phase-gain.rst``).
    * - 25
      - The loop samples the phase once per reference cycle, so it can't show the 5 MHz reference spur, and a smaller C2 raises it (about -17 dBc at tt with 1.54 pF at VCTRL).
      - high
      - The loop bench prints reference_spur_dbc from the 5 MHz part of the zero-phase transistor current through the filter impedance. The filter keeps its two poles, because the specification sets 150 kHz and 60 degrees with the measured load; the datasheet gives the figure, and a third pole is left to the synthesizer.
      - Bench loop, figure reference_spur_dbc.
-     - loop at tt (development run): -16.3 dBc. It stays as a printed figure in the datasheet.
+     - loop (CI run): -16.3 dBc at tt, -12.6 dBc at slow and -18.7 dBc at fast. It stays as a printed figure in the datasheet.
    * - 26
      - C2 of 0.11 pF fails the top bench's range check of C2 (1 to 5 pF), and no bench measures R1, which moves by about 14 % over the corners.
      - medium
      - The range check admits 0.05 to 5 pF. The loop bench measures R1 from the filter's admittance at 1 MHz and prints bandwidth and phase margin at every corner.
      - Benches top and loop at every corner.
-     - top at tt (development run): C2 0.119 pF, 1.544 pF at VCTRL, function 3.4 %. loop (CI run): BANDWIDTHS.
+     - top (CI run): C2 0.119 pF at tt, 1.19 to 1.58 pF at VCTRL over the corners, function 0.6 to 4.3 %, every calibration within 1 LSB in 27 cycles. loop (CI run): 152 kHz and 60.1 degrees at tt, 146 to 162 kHz and 57.9 to 64.7 degrees over the corners, with R1 from 187 to 214 kohm.
    * - 27
      - A spur between two bins of a Hann record reads up to 1.4 dB low, a word of 493.5 puts its spur at 2.5 MHz, and 484.25 folds its third harmonic onto its first.
      - medium
@@ -217,13 +217,13 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - medium
      - One static term makes the model's zero-phase charge equal to the measured offset at VDD/2. The phase bench prints the model's offset and the loop bench the lock phase.
      - Benches phase (model_offset_fc) and loop (lock_phase_ps).
-     - phase at tt (development run): the model's zero-phase charge is -12.93 fC, as measured. loop at tt: lock at 512 ps.
+     - phase (CI run): the model's zero-phase charge is within 0.002 fC of the measured offset at every corner (-12.93 fC at tt, -24.85 fC at fast). loop (CI run): lock at 0.45 to 0.98 ns, REF leading.
    * - 29
      - Folded noise integrated from 1 kHz to 100 kHz is ruled by the top of the band, where the modulator's own noise is, so 28 dB of folding at 10 kHz reads as 1 dB.
      - medium
      - The folded noise is integrated from 1 kHz to 20 kHz.
      - Bench loop, row folded_noise.
-     - loop at tt (development run): 28.7 dB over the ideal pump from 1 kHz to 20 kHz.
+     - loop (CI run): 28.7 dB over the ideal pump at tt, 6.5 dB at fast and 32.5 dB at slow (stretch row folded_noise, printed).
    * - 30
      - The plan did not say which phase the spur is read from (radians or cycles, VCO or divider, peak or rms), which moves the figure by up to 54 dB.
      - medium
@@ -235,7 +235,7 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - medium
      - Bench pump_noise gives the output current noise from 1 kHz to 10 MHz and checks that a poly resistor makes 4kTR of noise in the same run. The current-noise power is scaled by the conducting fraction.
      - Bench pump_noise at every corner.
-     - pump_noise at tt (development run): 11.2 pA/rtHz at 100 kHz, 68 pA/rtHz at 1 kHz; the lone poly resistor gives 1.000 of 4kTR.
+     - pump_noise (CI run): 10.3 to 11.8 pA/rtHz at 100 kHz over the corners (11.2 at tt), 59 to 74 pA/rtHz at 1 kHz; the lone poly resistor gives 1.000 of 4kTR at every corner (row resistor_noise). The estimate with the conducting fraction of 0.12 to 0.20 is -67 to -70 dBc/Hz at 100 kHz (datasheet).
    * - 32
      - The carry-over grows with the phase error and differs by sign (0.14 fC a nanosecond of UP lead, 0.006 for DN), so a fixed share of the tail cancels on the clean-cycle line.
      - low
@@ -247,10 +247,10 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - low
      - The ideal and doubled-mismatch pumps run on the worst word alone.
      - The loop bench's log, timed.
-     - loop at tt (development run): six words in 45 s and four variants in 33 s, two at a time, after about 15 minutes of parameter runs.
+     - loop (CI run): six words in 46 to 57 s and four variants in 28 to 37 s, two at a time, after about 15 minutes of parameter runs at each corner.
    * - 34
      - The loop stays within 0.1 V of VDD/2, where the mismatch is smallest, and the scaling of the branches with VCTRL is never exercised.
      - low
      - The worst word also runs with its band moved so that VCTRL settles 0.25 V off VDD/2 on either side.
      - Bench loop, figure spur_window_edge_dbc.
-     - loop at tt (development run): -48.6 dBc with VCTRL at 0.65 V and 1.15 V, against -48.6 dBc at 0.91 V.
+     - loop (CI run): at tt -48.6 dBc with VCTRL at 0.65 V and 1.15 V, against -48.6 dBc at 0.91 V; within 0.04 dB of the centred run at every corner.

@@ -100,7 +100,7 @@ def calibration(spec, note, path):
     upper.set_ylabel("VCAL (V)")
     upper.grid(alpha=0.3)
     lower.step(time[shown], code[shown], where="post", color="C1", label="code")
-    lower.plot(time[shown], table["v(done)"][shown] / vdd * 15, color="C2", label="DONE")
+    lower.plot(time[shown], table["v(done)"][shown] / vdd * 15, color="C2", label="DONE (high at 15)")
     lower.set_ylabel("trim code")
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=7)

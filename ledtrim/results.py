@@ -22,6 +22,8 @@ SOURCES = {
 }
 MODEL_ROWS = {"model_agreement": "model against the extracted core"}
 NOT_ROWS = {"corners"}
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>\w+) on the [\w ]+?: (?P<text>.*)$")
+STRETCH_STATUS = {"met": "pass", "missed": "fail", "measured": "printed"}
 ITEM = re.compile(r"^(?P<figure>.*?)(?:; (?P<spread>\d+ values? .*))?$")
 
 
@@ -37,15 +39,21 @@ def row_benches(root=ROOT):
 
 
 def spec_items(report):
-    """Name, status and text of every spec item of a report.json."""
+    """Name, status and text of every spec item of a report.json, and of every stretch row from its notes."""
     try:
         data = json.loads(pathlib.Path(report).read_text())
         items = data["checks"]["spec"]["items"]
+        notes = data["checks"]["spec"].get("notes", [])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasureError(f"cannot read the spec items of {report}: {error}") from error
     if not items:
         raise MeasureError(f"{report} has no spec items")
-    return [(item["name"], item["status"], item.get("text", "")) for item in items]
+    found = [(item["name"], item["status"], item.get("text", "")) for item in items]
+    for note in notes:
+        match = STRETCH.match(note)
+        if match:
+            found.append((match["name"], STRETCH_STATUS.get(match["status"], match["status"]), match["text"]))
+    return found
 
 
 def table(reports, benches):
@@ -62,7 +70,7 @@ def table(reports, benches):
             source = MODEL_ROWS.get(name, SOURCES.get(bench))
             if source is None:
                 raise MeasureError(f"no source is known for bench {bench}")
-            figure = ITEM.match(text)["figure"] or "not measured"
+            figure = (text if status == "printed" else ITEM.match(text)["figure"]) or "not measured"
             label = {"pass": "met", "fail": "missed"}.get(status, status) + (" (stretch)" if stretch else "")
             lines += [f"   * - {name}", f"     - {figure}", f"     - {label}", f"     - {source}, bench {bench}"]
     return lines

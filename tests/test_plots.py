@@ -54,6 +54,24 @@ def test_results_table_keeps_figure_status_and_source(tmp_path):
     assert "corners" not in text
 
 
+def test_results_table_takes_stretch_rows_from_the_notes(tmp_path):
+    print("a missed and a printed stretch row come from the notes with their own status")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"spec": {
+        "items": [{"name": "mismatch_window", "status": "pass", "text": "0.224 uA (at most 0.8) at fast"}],
+        "notes": ["stretch row fractional_spur, missed on the schematic: -47.159 dBc (at most -53) at slow; 5 values from -49.3 to -47.2",
+                  "stretch row folded_noise, measured on the schematic: 28.7 dB (no limit) at tt; 5 values from 6.5 to 32.5",
+                  "power: the specification gives power at the typical corner only"]}}}))
+    items = results.spec_items(path)
+    assert ("fractional_spur", "fail", "-47.159 dBc (at most -53) at slow; 5 values from -49.3 to -47.2") in items
+    assert ("folded_noise", "printed", "28.7 dB (no limit) at tt; 5 values from 6.5 to 32.5") in items
+    assert len(items) == 3
+    text = "\n".join(results.table([path], {"mismatch_window": ("pump_dc", False), "fractional_spur": ("loop", True),
+                                             "folded_noise": ("loop", True)}))
+    assert "-47.159 dBc (at most -53) at slow\n     - missed (stretch)\n     - model, bench loop" in text
+    assert "from 6.5 to 32.5\n     - printed (stretch)" in text
+
+
 def test_results_table_fails_on_an_unknown_row_or_a_garbled_report(tmp_path):
     print("a row in no configuration, or a report without spec items, fails")
     path = report(tmp_path, [{"name": "nothing_like_it", "status": "pass", "text": "1 (at most 2) at tt"}])

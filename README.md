@@ -18,50 +18,30 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-Every figure below comes from the CI run of commit 7d12dd7 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml`), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The stack margins and the compensator's sensor come from a deck that builds the core from its schematic leaves, because device probes do not reach extracted devices. The mismatch rows at VDD/2 use 30 fixed seeds at tt. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+Every figure below comes from the CI run of commit 64f4d49 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Worst at | Bench | Source | Status |
-|---|---|---|---|---|---|---|
-| mismatch_window | at most 0.8 uA | 0.224 uA | fast, 125 C | pump_dc | extracted | met |
-| mismatch_window_calibrated | at most 0.8 uA | 0.205 uA | fs | top | extracted | met |
-| mismatch_trimmed_mid | at most 0.3 uA | 0.156 uA | tt, sample 7 | pump_dc | extracted | met |
-| mismatch_untrimmed_mid | printed (3 sigma) | -1.02 to +1.11 uA | tt, 30 seeds | pump_dc | extracted | printed |
-| pump_current | at most 8% | 2.5% | fast, 125 C | pump_dc | extracted | met |
-| charge_linearity | at most 10% | 6.0% (4.5 to 5.5% at the other corners) | slow | phase | extracted | met |
-| calibration_cycles | at most 64 | 27 | every corner | top | extracted | met |
-| calibration_code | at most 1 LSB | 1 LSB | tt | top | extracted | met |
-| power | at most 360 uW | 216 uW | tt | top | extracted | met |
-| function_typical | at most 10% | 4.0% | tt | top | extracted | met |
-| function_corners | at most 10% | 4.7% | fast | top | extracted | met |
-| model_agreement | at most 5% | not built | | phase | | pending |
-| fractional_spur (stretch) | at most -53 dBc | not built | | loop | | pending |
-| folded_noise (stretch) | printed | not built | | loop | | pending |
-| logic_bench, logic_reset | 0 | not built as sign-off benches | | logic | | pending |
-| logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | not built | | flow | | pending |
+| Row | Limit | Result | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| mismatch_window | at most 0.8 uA | 0.224 uA | fast, 125 C | extracted | met |
+| mismatch_window_calibrated | at most 0.8 uA | 0.205 uA | fs | extracted, with the logic | met |
+| mismatch_trimmed_mid | at most 0.3 uA | 0.156 uA | tt, sample 7 | extracted | met |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.02 to +1.11 uA | tt, 30 seeds | extracted | printed |
+| pump_current | at most 8% | 2.5% | fast, 125 C | extracted | met |
+| charge_linearity | at most 10% | 6.0% | slow | extracted | met |
+| calibration_cycles | at most 64 | 27 | every corner | extracted, with the logic | met |
+| calibration_code | at most 1 LSB | 1 LSB | tt | extracted, with the logic | met |
+| power | at most 360 uW | 216 uW | tt | extracted, with the logic | met |
+| function_typical | at most 10% | 3.4% | tt | extracted, with the logic | met |
+| function_corners | at most 10% | 4.3% | fast | extracted, with the logic | met |
+| model_agreement | at most 5% | 4.29% (3.0 to 3.9% elsewhere) | fast | model against extracted | met |
+| fractional_spur (stretch) | at most -53 dBc | -47.2 dBc (-48.5 dBc with an ideal pump) | slow | model | missed |
+| folded_noise (stretch) | printed | 6.5 to 32.5 dB | slow | model | printed |
+| logic_bench, logic_reset | 0, 0 | 0 failures of 2096 checks, 0 unknown outputs | | logic in Icarus | met |
+| logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | 0, 58.2 ns, 0.097 ns | | sky130_fd_sc_hd flow | met |
+| calibration_pulse_error (own) | at most 0.05 uA | 0.073 uA (met at the other corners) | fs | extracted | pending |
+| pulse_error_code8, _code15 (own) | at most 0.05 uA | 0.059, 0.071 uA | fs | extracted | pending |
 
-The project adds its own rows for the plan's budgets and the review's repairs:
-
-| Row | Limit | Result | Worst at | Bench | Source | Status |
-|---|---|---|---|---|---|---|
-| calibration_pulse_error | at most 0.05 uA | 0.073 uA (met at the other corners) | fs | forced_pulse | extracted | pending |
-| pulse_error_code0, 8, 15 | at most 0.05 uA | 0.046, 0.059, 0.071 uA | fs | forced_pulse | extracted | code 0 met, 8 and 15 pending |
-| half_lsb | within 0.02 uA | 0.016 uA | fs, -40 C | pump_dc | extracted | met |
-| dac_lsb | 0.25 to 0.35 uA | 0.295 to 0.309 uA | | pump_dc | extracted | met |
-| dac_span_negative, _positive | beyond -2.1, +2.1 uA | -2.22, +2.21 uA | sf, -40 C | pump_dc | extracted | met |
-| stack_margin | at least 40 mV | 48.6 mV | fs, -40 C | margins | schematic leaves | met |
-| sense_triode | at most 0 mV | -254 mV | fs, -40 C | margins | schematic leaves | met |
-| s1_resistance | at most 400 ohm | 388 ohm | slow, -40 C | s1 | schematic | met |
-| s1_leakage | at most 5 nA at fast | 4.05 nA | fast | s1 | schematic | met |
-| cref_error | at most 1 mV | 0.17 mV | fast | cref | schematic | met |
-| phase_zero_repeat | at most 0.01 fC | 0.0028 fC | tt | phase | extracted | met |
-| pfd_hold | 1 | 1 | every corner | pfd | schematic | met |
-| comparator_offset | at most 8 mV (3 sigma) | -6.4 to +6.1 mV | tt, 30 seeds | comparator | schematic | met |
-| comparator_decision_rising, _falling | at most 50 ns | 5.6, 7.3 ns | slow, fs | comparator | schematic | met |
-| cosim_code, cosim_cycles, cosim_held | code 12, at most 64 cycles, 1 | 12, 27, 1 | every corner | cosim_smoke | logic | met |
-| cosim_precharge_lead, _edge | at least 90 ns, at most 1 ns | 99.5 ns, 0.14 ns | slow | cosim_smoke | logic | met |
-| core_mismatch_window (ledtrim_core.toml) | at most 0.8 uA | 0.224 uA | fast | core_dc | extracted | met |
-
-Other figures of the same run: the spread of I_UP - I_DN over the window is 0.017 to 0.089 uA on the extracted core, and 0.095 to 0.194 uA without the compensators (margins, schematic leaves); the reset pulse is 28 ns at tt (24 ns at fast, 39 ns at slow); S1 leaks 9.8 nA at fs and 125 C; the capacitance at VCTRL is 2.76 to 2.98 pF.
+The project's own rows for the plan's budgets and the review's repairs (stack margins, DAC, S1, comparator, reference, co-simulation, forced pulses, pump noise) are all in the datasheet. The reference spur at 5 MHz, estimated from the zero-phase transistor current through the loop filter, is -12.6 to -18.7 dBc with the second-order filter, so the synthesizer needs a further pole between VCTRL and the VCO.
 
 ### Drawn core
 
@@ -71,7 +51,7 @@ ledtrim_core is one Magic cell of 325 x 317 um (102,907 um2), drawn by `layout/l
 
 ### CI time
 
-The CI run of commit 7d12dd7, on a clean clone with an empty HOME, took 46 minutes on 8 cores (284 CPU-minutes), against the 30 minutes that CI aims at; later commits changed documentation only. The phase bench, about 35 CPU-minutes a corner on the extracted core, is the longest run. Every figure in the results above comes from that run.
+The CI run of commit 64f4d49, on a clean clone with an empty HOME, took 47 minutes on 8 cores (343 CPU-minutes), against the 30 minutes that CI aims at. The phase bench is the longest run, about 50 CPU-minutes a corner on the extracted core, of which 15 are the model's parameter runs; the loop bench repeats those parameter runs, because benches share no results.
 
 ## Quick start
 
@@ -90,7 +70,7 @@ While designing you run one bench at one corner, for example:
 signoff sim signoff/ledtrim.toml pump_dc --corner tt --samples 0
 ```
 
-Longer records are make targets whose results are committed: `make crossed` (blocks at the crossed corners, `doc/crossed_corners.rst`), `make calibration-seeds` (`runs/calibration_seeds.md`), `make mismatch-codes` (`runs/mismatch_codes.md`), `make phase-halved` (the phase bench with its step halved) and `make layout-picture`.
+Longer records are make targets whose results are committed: `make crossed` (blocks at the crossed corners, `doc/crossed_corners.rst`), `make calibration-seeds` (`runs/calibration_seeds.md`), `make mismatch-codes` (`runs/mismatch_codes.md`), `make phase-halved` (the phase bench with its step halved), `make logic` and `make flow` (the logic bench and the flow alone), and `make datasheet` (the datasheet's plots and results table from a sign-off run).
 
 ## Design
 
