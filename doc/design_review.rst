@@ -160,7 +160,7 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - A shorter phase schedule; the drawn core is simulated with its parallel fingers merged (``failures/extracted-core-speed.rst``); mismatch samples of pump_dc stop after the code search.
      - The CI run, timed.
-     - 47 minutes on 8 cores, 343 CPU-minutes (CI run of commit 64f4d49, with the model's parameter runs in the phase and loop benches), still above the 30 minutes aimed at.
+     - 43 minutes on 8 cores, 311 CPU-minutes (CI run of commit 0fa2222, with the model's parameter runs in the phase and loop benches), still above the 30 minutes aimed at.
    * - 23
      - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
      - high

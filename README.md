@@ -51,7 +51,7 @@ ledtrim_core is one Magic cell of 325 x 317 um (102,907 um2), drawn by `layout/l
 
 ### CI time
 
-The CI run of commit 64f4d49, on a clean clone with an empty HOME, took 47 minutes on 8 cores (343 CPU-minutes), against the 30 minutes that CI aims at. The phase bench is the longest run, about 50 CPU-minutes a corner on the extracted core, of which 15 are the model's parameter runs; the loop bench repeats those parameter runs, because benches share no results.
+The CI run of commit 0fa2222, on a clean clone with an empty HOME, took 43 minutes on 8 cores (311 CPU-minutes), against the 30 minutes that CI aims at; it gave every figure exactly as the run of commit 64f4d49 that the results above cite (47 minutes, 343 CPU-minutes). The phase bench is the longest run, about 50 CPU-minutes a corner on the extracted core, of which 15 are the model's parameter runs; the loop bench repeats those parameter runs, because benches share no results.
 
 ## Quick start
 
