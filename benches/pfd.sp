@@ -44,10 +44,19 @@ let reset_ns = reset * 1e9
 let skew_ps = (dn_r - upb_f) * 1e12
 let skew_end_ps = (dn_f - upb_r) * 1e12
 let skew_comp_ps = (dnb_f - up_r) * 1e12
+let skew_up_copy_ps = (up_r - upb_f) * 1e12
+let skew_dn_copy_ps = (dnb_f - dn_r) * 1e12
+let on_time_ns = reset * 1e9
+if reset_dn > reset
+  let on_time_ns = reset_dn * 1e9
+end
 echo "reset_ns = $&reset_ns"
 echo "skew_ps = $&skew_ps"
 echo "skew_end_ps = $&skew_end_ps"
 echo "skew_comp_ps = $&skew_comp_ps"
+echo "skew_up_copy_ps = $&skew_up_copy_ps"
+echo "skew_dn_copy_ps = $&skew_dn_copy_ps"
+echo "on_time_ns = $&on_time_ns"
 set zero = $&reset
 set zero_dn = $&reset_dn
 let net0 = reset - reset_dn

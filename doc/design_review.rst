@@ -254,3 +254,97 @@ The plan of the pump model and the loop (``model.rst``) was reviewed before they
      - The worst word also runs with its band moved so that VCTRL settles 0.25 V off VDD/2 on either side.
      - Bench loop, figure spur_window_edge_dbc.
      - loop (CI run): at tt -48.6 dBc with VCTRL at 0.65 V and 1.15 V, against -48.6 dBc at 0.91 V; within 0.04 dB of the centred run at every corner.
+
+Review of the drawn core in lock
+--------------------------------
+
+The drawn core was run in lock and read as netlists, layout script and waveforms, and rows 35 to 42 are those findings. The plan that answers them (``fast_edges_plan.rst``) was then reviewed by one reviewer with no part in it, against the specification and these findings, and rows 43 to 47 are that review's faults. The last column names the bench that covers each row; the figures there are from the CI run named in the README, extracted core, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 23 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 35
+     - UP switched on alone after 100 ns off reached 22 % of its current at 3 ns and 95 % at 20 ns (DN 92 % at 4 ns). XP had to rise 0.19 V on 0.58 pF, 0.44 pF of it wiring, VBP kicked by 9 mV, and UP and UPB came from different pfd stages.
+     - high
+     - Clamps on the switched nodes, so that the copy cancels the gate kick in time; short cascodes; boost capacitors on XP and XN; local straps in the redrawn core.
+     - Bench turn_on, rows up_turn_on and dn_turn_on (at most 4 ns); pfd prints the copy skews.
+     - CI_TURN_ON
+   * - 36
+     - The reset pulse was 28 ns at tt (24 to 39 ns), so the pump conducted 14 to 20 % of every period in lock.
+     - high
+     - Reset-delay inverters of L = 1.35 um in place of 4 um.
+     - Bench pfd, row reset_pulse (at most 6 ns); phase, row charge_linearity.
+     - CI_RESET
+   * - 37
+     - The reference spur was about -17 dBc: a -66/+55 fC dipole across the reset pulse and UP's tail into 20.6 kohm at 5 MHz. A further pole can't close 40 dB at 5 MHz.
+     - high
+     - The dipole is removed at its source: clamps end the source tails, and the boost capacitors shorten the cascode tails and balance the turn-on of the two branches. The datasheet no longer leaves the spur to a further pole.
+     - Bench lock, row reference_spur (at most -45 dBc), with its lock point found by a search of DIV's delay on net charge.
+     - CI_SPUR
+   * - 38
+     - The pump's in-band noise estimate was -68.8 dBc/Hz at 100 kHz, with flicker scaled by the conducting fraction d instead of d squared.
+     - medium
+     - White noise is scaled by d and flicker by d squared, with d measured in lock. With d near 0.02 the reference legs need no filter.
+     - Bench lock, row pump_inband_noise (at most -80 dBc/Hz).
+     - CI_NOISE
+   * - 39
+     - The four-pulse calibration error missed at fs (0.073 uA) after four attempts, from 337 and 151 fF of wiring on SP and SN.
+     - medium
+     - Clamped switched nodes, short straps, and a boost on XP that is partly switched off while CAL is high.
+     - Bench forced_pulse, rows calibration_pulse_error and codes 0, 8 and 15.
+     - CI_PULSE
+   * - 40
+     - The compensators' mirror ratios differed from their comments (1/11.5 measured against 1/68 stated for comp_charge, 1/62 against 1/48 for comp_discharge), because reference and output used fingers of different widths.
+     - medium
+     - Both mirrors are built of identical 0.5/2 um fingers, 12 to 1 and 62 to 1, and the comments give those ratios.
+     - Bench margins prints the compensator currents.
+     - CI_COMP
+   * - 41
+     - The layout script was 701 lines of general dealer and channel router, with 10 pF of wiring in a 325 x 317 um cell and no dummy rows above and below the PMOS array.
+     - medium
+     - A script for this core: rows of unit fingers in common-centroid order, dummies on four sides, switch, clamp and cascode beside each finger group, short risers for the switched and cascode nodes, MIM over the arrays.
+     - signoff/ledtrim_core.toml (DRC, LVS, extraction), the wiring figure of the extraction.
+     - CI_LAYOUT
+   * - 42
+     - The antiphase copies draw 87 uW that the power budget never held (216 uW at tt).
+     - low
+     - The copies stay, because they cancel the gate kicks that the turn-on rows depend on; the figure is held to the specification's 360 uW.
+     - Bench top, row power.
+     - CI_POWER
+   * - 43
+     - The first plan's UP turn-on at slow was 16 to 17.6 ns (schematic, 18 pF gate lines): 92 % at 5 ns, then a creep.
+     - high
+     - Clamps on every switched node.
+     - Bench turn_on at every corner.
+     - See row 35.
+   * - 44
+     - A lock-like deck of the first plan left 27.4 fC of 5 MHz charge, about -25 dBc, from UP's 62 fC tail and unequal turn-on deficits (84 against 60 fC).
+     - high
+     - Clamps take the source tails off OUT; boost capacitors shorten the cascode tails, and the DN boost is sized for the balance of the tails in lock.
+     - Bench lock.
+     - See row 37.
+   * - 45
+     - Bias diodes "at the same finger and length" as the 0.25 um cascodes left the DN source 7.5 to 11.8 mV at ss, 1.62 V, 125 C and put the UP source in triode; the window spread reached 1.37 uA.
+     - high
+     - The VCN diode is unchanged and the VCP diode is 2.5/0.5 um.
+     - Bench margins, row stack_margin (at least 40 mV).
+     - CI_MARGIN
+   * - 46
+     - The reset pulse could not be both longer than the first plan's turn-on and at most 6 ns, and the delay chain spread 1.63 to 1.
+     - medium
+     - With clamps and boosts the turn-on is short enough for inverters of L = 1.35 um.
+     - Bench pfd at every corner, phase for the dead zone.
+     - See row 36.
+   * - 47
+     - With the first plan's diodes, DN settled at 27.3 uA against 25.7 uA for UP at fast, leaving 0.66 uA of trim range.
+     - medium
+     - Removed with the diode change of row 45.
+     - Bench pump_dc, rows pump_current, dac_span and mismatch_window.
+     - CI_PUMP

@@ -1,244 +1,200 @@
 # ledtrim_core layout
 
-# Devices: name, kind, finger W and L (um), fingers, drain, gate, source
+# Devices: name, model, finger W and L (um), fingers, drain, gate, source, bulk
 set devices {
-    pump.XM1       n  6     4.8   2   IREF    IREF    VSS
-    pump.XM2       n  6     4.8   2   VBP     IREF    VSS
-    pump.XM3       n  7     4.8   1   VCP     IREF    VSS
-    pump.XM4       p  1     0.5   1   VCP     VCP     VDD
-    pump.XM5       p  4     0.15  2   SA      VSS     VDD
-    pump.XM6       p  1.1   1.3   33  QA      VBP     SA
-    pump.XM7       p  1     0.5   16  VBP     VCP     QA
-    pump.XM8       p  5.5   0.15  4   SB      VSS     VDD
-    pump.XM9       p  1.1   1.3   83  QB      VBP     SB
-    pump.XM10      p  1     0.5   44  VBN     VCP     QB
-    pump.XM11      n  0.5   0.5   30  VBN     VCN     QN
-    pump.XM12      n  6     1.2   8   QN      VBN     SN0
-    pump.XM13      n  4     0.15  1   SN0     VDD     VSS
-    pump.XM14      p  1.1   1.3   23  VCN     VBP     VDD
-    pump.XM15      n  0.5   0.5   1   VCN     VCN     VSS
-    pump.XM16      p  5     0.15  4   SP      UPB     VDD
-    pump.XM17      p  1.1   1.3   75  XP      VBP     SP
-    pump.XM18      p  1     0.5   40  OUT     VCP     XP
-    pump.XM19      n  0.5   0.5   30  OUT     VCN     XN
-    pump.XM20      n  6     1.2   8   XN      VBN     SN
-    pump.XM21      n  4     0.15  1   SN      DN      VSS
-    pump.XM22      p  5     0.15  4   SPD     UP      VDD
-    pump.XM23      p  1.1   1.3   75  XPD     VBP     SPD
-    pump.XM26      p  1     0.5   40  VSS     VCP     XPD
-    pump.XM27      n  0.5   0.5   30  VDD     VCN     XND
-    pump.XM24      n  6     1.2   8   XND     VBN     SND
-    pump.XM25      n  4     0.15  1   SND     DNB     VSS
-    pump.XM28      p  6.55  1     16  VDD     SN      VDD
-    pump.XM29      p  6.55  1     16  VDD     SND     VDD
-    trim.XMI0N     n  0.42  0.15  1   TRIM0B  TRIM0   VSS
-    trim.XMI0P     p  0.84  0.15  1   TRIM0B  TRIM0   VDD
-    trim.XMT0      p  0.5   0.15  1   T0      TRIM0B  VDD
-    trim.XMS0      p  1.1   1.3   1   D0      VBP     T0
-    trim.XMA0      p  0.42  0.15  1   XP      UPB     D0
-    trim.XMB0      p  0.42  0.15  1   XPD     UP      D0
-    trim.XMI1N     n  0.42  0.15  1   TRIM1B  TRIM1   VSS
-    trim.XMI1P     p  0.84  0.15  1   TRIM1B  TRIM1   VDD
-    trim.XMT1      p  1.0   0.15  1   T1      TRIM1B  VDD
-    trim.XMS1      p  1.1   1.3   2   D1      VBP     T1
-    trim.XMA1      p  0.42  0.15  1   XP      UPB     D1
-    trim.XMB1      p  0.42  0.15  1   XPD     UP      D1
-    trim.XMI2N     n  0.42  0.15  1   TRIM2B  TRIM2   VSS
-    trim.XMI2P     p  0.84  0.15  1   TRIM2B  TRIM2   VDD
-    trim.XMT2      p  2.0   0.15  1   T2      TRIM2B  VDD
-    trim.XMS2      p  1.1   1.3   4   D2      VBP     T2
-    trim.XMA2      p  0.42  0.15  1   XP      UPB     D2
-    trim.XMB2      p  0.42  0.15  1   XPD     UP      D2
-    trim.XMI3N     n  0.42  0.15  1   TRIM3B  TRIM3   VSS
-    trim.XMI3P     p  0.84  0.15  1   TRIM3B  TRIM3   VDD
-    trim.XMT3      p  4.0   0.15  1   T3      TRIM3B  VDD
-    trim.XMS3      p  1.1   1.3   8   D3      VBP     T3
-    trim.XMA3      p  0.42  0.15  1   XP      UPB     D3
-    trim.XMB3      p  0.42  0.15  1   XPD     UP      D3
-    trim.XMTH      p  0.42  0.15  1   TH      CAL     VDD
-    trim.XMSH1     p  1.1   1.3   1   MH      VBP     TH
-    trim.XMSH2     p  1.1   1.3   1   DH      VBP     MH
-    trim.XMAH      p  0.42  0.15  1   XP      UPB     DH
-    trim.XMBH      p  0.42  0.15  1   XPD     UP      DH
-    charge.XM1     n  0.5   20    1   CSD     OUT     VSS
-    charge.XM2     p  4.2   0.15  4   CR      VSS     VDD
-    charge.XM3     p  8.5   2     4   CG      CG      CR
-    charge.XM4     p  0.42  0.15  1   CS      UPB     VDD
-    charge.XM5     p  0.5   2     1   XP      CG      CS
-    charge.XM6     n  0.5   0.5   6   CG      VCN     CSD
-    discharge.XM1  p  1     2     1   DG      OUT     VDD
-    discharge.XM2  n  6     2     4   DG      DG      DR
-    discharge.XM3  n  4.2   0.15  4   DR      VDD     VSS
-    discharge.XM4  n  0.5   2     1   XN      DG      DS
-    discharge.XM5  n  0.42  0.15  1   DS      DN      VSS
+    pump.XM1       nfet_01v8      6     4.8   2   IREF    IREF    VSS     VSS
+    pump.XM2       nfet_01v8      6     4.8   2   VBP     IREF    VSS     VSS
+    pump.XM3       nfet_01v8      7     4.8   1   VCP     IREF    VSS     VSS
+    pump.XM4       pfet_01v8      2.5   0.5   1   VCP     VCP     VDD     VDD
+    pump.XM5       pfet_01v8      4     0.15  2   SA      VSS     VDD     VDD
+    pump.XM6       pfet_01v8      1.1   1.3   33  QA      VBP     SA      VDD
+    pump.XM7       pfet_01v8      1     0.25  9   VBP     VCP     QA      VDD
+    pump.XM8       pfet_01v8      5.5   0.15  4   SB      VSS     VDD     VDD
+    pump.XM9       pfet_01v8      1.1   1.3   83  QB      VBP     SB      VDD
+    pump.XM10      pfet_01v8      1     0.25  22  VBN     VCP     QB      VDD
+    pump.XM11      nfet_01v8      0.5   0.25  17  VBN     VCN     QN      VSS
+    pump.XM12      nfet_01v8      6     1.2   8   QN      VBN     SN0     VSS
+    pump.XM13      nfet_01v8      4     0.15  1   SN0     VDD     VSS     VSS
+    pump.XM14      pfet_01v8      1.1   1.3   23  VCN     VBP     VDD     VDD
+    pump.XM15      nfet_01v8      0.5   0.5   1   VCN     VCN     VSS     VSS
+    pump.XM16      pfet_01v8      5     0.15  4   SP      UPB     VDD     VDD
+    pump.XM17      pfet_01v8      1.1   1.3   75  XP      VBP     SP      VDD
+    pump.XM18      pfet_01v8      1     0.25  20  OUT     VCP     XP      VDD
+    pump.XM19      nfet_01v8      0.5   0.25  15  OUT     VCN     XN      VSS
+    pump.XM20      nfet_01v8      6     1.2   8   XN      VBN     SN      VSS
+    pump.XM21      nfet_01v8      4     0.15  1   SN      DN      VSS     VSS
+    pump.XM22      pfet_01v8      5     0.15  4   SPD     UP      VDD     VDD
+    pump.XM23      pfet_01v8      1.1   1.3   75  XPD     VBP     SPD     VDD
+    pump.XM24      nfet_01v8      6     1.2   8   XND     VBN     SND     VSS
+    pump.XM25      nfet_01v8      4     0.15  1   SND     DNB     VSS     VSS
+    pump.XM26      pfet_01v8      1     0.25  20  VSS     VCP     XPD     VDD
+    pump.XM27      nfet_01v8      0.5   0.25  15  VDD     VCN     XND     VSS
+    pump.XM30      pfet_01v8      2     0.15  1   VSPOFF  UP      SP      VDD
+    pump.XM31      pfet_01v8      2     0.15  1   VSPOFF  UPB     SPD     VDD
+    pump.XM32      nfet_01v8      1     0.15  1   VSNOFF  DNB     SN      VSS
+    pump.XM33      nfet_01v8      1     0.15  1   VSNOFF  DN      SND     VSS
+    pump.XM34      pfet_01v8_lvt  4     0.5   1   VSS     VBP     VSPOFF  VDD
+    pump.XM35      pfet_01v8      1.1   1.3   1   VSPOFF  VBP     VDD     VDD
+    pump.XM36      nfet_01v8_lvt  5     0.5   8   VDD     VBN     VSNOFF  VSS
+    pump.XM37      nfet_01v8      0.5   4     1   VSNOFF  VBN     VSS     VSS
+    trim.XMI0N     nfet_01v8      0.42  0.15  1   TRIM0B  TRIM0   VSS     VSS
+    trim.XMI0P     pfet_01v8      0.84  0.15  1   TRIM0B  TRIM0   VDD     VDD
+    trim.XMT0      pfet_01v8      0.5   0.15  1   T0      TRIM0B  VDD     VDD
+    trim.XMS0      pfet_01v8      1.1   1.3   1   D0      VBP     T0      VDD
+    trim.XMA0      pfet_01v8      0.42  0.15  1   XP      UPB     D0      VDD
+    trim.XMB0      pfet_01v8      0.42  0.15  1   XPD     UP      D0      VDD
+    trim.XMI1N     nfet_01v8      0.42  0.15  1   TRIM1B  TRIM1   VSS     VSS
+    trim.XMI1P     pfet_01v8      0.84  0.15  1   TRIM1B  TRIM1   VDD     VDD
+    trim.XMT1      pfet_01v8      1.0   0.15  1   T1      TRIM1B  VDD     VDD
+    trim.XMS1      pfet_01v8      1.1   1.3   2   D1      VBP     T1      VDD
+    trim.XMA1      pfet_01v8      0.42  0.15  1   XP      UPB     D1      VDD
+    trim.XMB1      pfet_01v8      0.42  0.15  1   XPD     UP      D1      VDD
+    trim.XMI2N     nfet_01v8      0.42  0.15  1   TRIM2B  TRIM2   VSS     VSS
+    trim.XMI2P     pfet_01v8      0.84  0.15  1   TRIM2B  TRIM2   VDD     VDD
+    trim.XMT2      pfet_01v8      2.0   0.15  1   T2      TRIM2B  VDD     VDD
+    trim.XMS2      pfet_01v8      1.1   1.3   4   D2      VBP     T2      VDD
+    trim.XMA2      pfet_01v8      0.42  0.15  1   XP      UPB     D2      VDD
+    trim.XMB2      pfet_01v8      0.42  0.15  1   XPD     UP      D2      VDD
+    trim.XMI3N     nfet_01v8      0.42  0.15  1   TRIM3B  TRIM3   VSS     VSS
+    trim.XMI3P     pfet_01v8      0.84  0.15  1   TRIM3B  TRIM3   VDD     VDD
+    trim.XMT3      pfet_01v8      4.0   0.15  1   T3      TRIM3B  VDD     VDD
+    trim.XMS3      pfet_01v8      1.1   1.3   8   D3      VBP     T3      VDD
+    trim.XMA3      pfet_01v8      0.42  0.15  1   XP      UPB     D3      VDD
+    trim.XMB3      pfet_01v8      0.42  0.15  1   XPD     UP      D3      VDD
+    trim.XMTH      pfet_01v8      0.42  0.15  1   TH      CAL     VDD     VDD
+    trim.XMSH1     pfet_01v8      1.1   1.3   1   MH      VBP     TH      VDD
+    trim.XMSH2     pfet_01v8      1.1   1.3   1   DH      VBP     MH      VDD
+    trim.XMAH      pfet_01v8      0.42  0.15  1   XP      UPB     DH      VDD
+    trim.XMBH      pfet_01v8      0.42  0.15  1   XPD     UP      DH      VDD
+    charge.XM1     nfet_01v8      0.5   20    1   CSD     OUT     VSS     VSS
+    charge.XM2     pfet_01v8      1.26  0.15  4   CR      VSS     VDD     VDD
+    charge.XM3     pfet_01v8      0.5   2     12  CG      CG      CR      VDD
+    charge.XM4     pfet_01v8      0.42  0.15  1   CS      UPB     VDD     VDD
+    charge.XM5     pfet_01v8      0.5   2     1   XP      CG      CS      VDD
+    charge.XM6     nfet_01v8      0.5   0.5   6   CG      VCN     CSD     VSS
+    discharge.XM1  pfet_01v8      1     2     1   DG      OUT     VDD     VDD
+    discharge.XM2  nfet_01v8      0.5   2     62  DG      DG      DR      VSS
+    discharge.XM3  nfet_01v8      6.51  0.15  4   DR      VDD     VSS     VSS
+    discharge.XM4  nfet_01v8      0.5   2     1   XN      DG      DS      VSS
+    discharge.XM5  nfet_01v8      0.42  0.15  1   DS      DN      VSS     VSS
 }
 
-# Capacitors: name, side (um), top plate, bottom plate, MIM row
+# MIM units: name, side (um), top plate, bottom plate, column and row of each unit in the grid
 set capacitors {
-    pump.XC3a  31.6  VBP  VDD  0
-    pump.XC3b  31.6  VBP  VDD  0
-    pump.XC3c  31.6  VBP  VDD  0
-    pump.XC5   22.4  VCP  VDD  0
-    pump.XC4a  31.6  VBN  VSS  1
-    pump.XC4b  31.6  VBN  VSS  1
-    pump.XC4c  31.6  VBN  VSS  1
-    pump.XC6   22.4  VCN  VSS  1
-    discharge.XC1  31.6  DG  VSS  1
-}
-
-# Common-centroid arrays: unit fingers dealt point-symmetrically over rows x columns
-set arrays {
-    parray  p  6  52  {pump.XM6 pump.XM9 pump.XM17 pump.XM23 trim.XMS0 trim.XMS1 trim.XMS2 trim.XMS3
-                       trim.XMSH1 trim.XMSH2 pump.XM14}
-    narray  n  2  14  {pump.XM12 pump.XM20 pump.XM24}
-}
-
-# Blocks from bottom to top, each in its own guard ring; a row is an array row or a device list
-set blocks {
-    nrow    n  {{pump.XM1 pump.XM2 pump.XM19 pump.XM27 pump.XM11 pump.XM3 pump.XM13 pump.XM15 pump.XM21 pump.XM25
-                 discharge.XM2 discharge.XM3 discharge.XM4 discharge.XM5
-                 trim.XMI0N trim.XMI1N trim.XMI2N trim.XMI3N charge.XM6 charge.XM1}}
-    narray  n  array
-    parray  p  array
-    prow    p  {{pump.XM16 pump.XM22 pump.XM5 pump.XM8 charge.XM2 charge.XM4
-                 trim.XMI0P trim.XMT0 trim.XMA0 trim.XMB0 trim.XMI1P trim.XMT1 trim.XMA1 trim.XMB1
-                 trim.XMI2P trim.XMT2 trim.XMA2 trim.XMB2 trim.XMI3P trim.XMT3 trim.XMA3 trim.XMB3
-                 trim.XMTH trim.XMAH trim.XMBH pump.XM28 pump.XM29}
-                {pump.XM18 pump.XM26 pump.XM7 pump.XM10 pump.XM4 charge.XM3 charge.XM5 discharge.XM1}}
+    pump.XC3       31.6  VBP     VDD  {2 5  3 5  0 4  1 4  2 4  3 4  1 3  2 3  3 3}
+    pump.XC5       22.4  VCP     VDD  {0 5}
+    pump.XC7       22.4  VSPOFF  VDD  {1 5}
+    pump.XC4       31.6  VBN     VSS  {0 2  1 2  2 2  3 2  0 1  1 1  2 1  3 1  3 0}
+    pump.XC6       22.4  VCN     VSS  {0 0}
+    pump.XC8       22.4  VSNOFF  VSS  {1 0}
+    discharge.XC1  31.6  DG      VSS  {2 0}
 }
 
 set ports {IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS}
 
-# Net classes for the track order: switched nets are kept apart from the bias nodes that they would kick,
-# and the UP side's switched nets from the DN side's
-set net_classes {
-    switched_up  {UP UPB SP SPD XP XPD CS D0 D1 D2 D3 DH}
-    switched_dn  {DN DNB SN SND XN XND DS}
-    supply       {VDD VSS}
-    bias         {IREF VBP VBN VCP VCN DG CG CSD}
+# Net classes for the track order of a channel
+set cascode_nodes {XP XPD XND XN}
+set switch_nodes {SP SPD SN SND}
+set switch_lines {UP UPB DN DNB}
+set bias_nets {IREF VBP VBN VCP VCN CG DG}
+
+# Side-zone risers from the blocks outwards: switch lines and bias nodes have a supply between them
+set zone_left  {OUT VSPOFF TRIM0B TRIM1B TRIM2B TRIM3B TRIM0 TRIM1 TRIM2 TRIM3 CAL UPB UP VDD VSS CG}
+set zone_right {VSNOFF DN DNB VSS VDD IREF VCN DG VBN VCP VBP QN SN0 QA QB SA SB}
+
+# Risers between an array and its side devices, so that the switched nodes stay local
+set inner_risers {
+    pmos  left   {XP SP XPD SPD}
+    nmos  centre {XN}
+    nmos  left   {SN}
+    nmos  right  {XND SND}
 }
 
-# Track orders, first lowest (channel tracks) or nearest the blocks (spines); a gap leaves gap_tracks free
-set spine_order {switched_up VDD bias VSS switched_dn other}
-set lower_order {switched_dn gap switched_up other supply bias}
-set gate_order  {bias supply other switched_up gap switched_dn}
-set gap_tracks  3
-
 # Drawing pitches (um)
-set finger_gap   0.4
-set ring_margin  1.4
-set block_gap    3.0
-set track_pitch  0.7
-set track_width  0.33
-set spine_pitch  0.8
-set spine_width  0.4
-set spine_left   -3.0
-set cap_gap      2.0
+set finger_gap   0.3
+set device_gap   0.8
+set inner_gap    4.0
+set track_pitch  0.6
+set track_width  0.2
+set riser_pitch  0.8
+set riser_width  0.3
+set block_gap    4.0
+set zone_gap     3.0
 
 # Paint helpers
-proc on_grid {value} {
+proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Class of a net in net_classes, or other
-proc net_class {n} {
-    dict for {class nets} $::net_classes {
-        if {[lsearch -exact $nets $n] >= 0} {return $class}
-    }
-    return other
-}
-
-# Nets sorted by name within the groups of order (net names or classes); empty names stand for
-# free tracks where a gap separates two groups that are both present
-proc ordered {nets order} {
-    set groups [lrepeat [llength $order] {}]
-    foreach n [lsort $nets] {
-        set rank [lsearch -exact $order $n]
-        if {$rank < 0} {set rank [lsearch -exact $order [net_class $n]]}
-        if {$rank < 0} {error "net $n has no place in the order $order"}
-        lset groups $rank [concat [lindex $groups $rank] [list $n]]
-    }
-    set result {}
-    set gap 0
-    foreach key $order group $groups {
-        if {$key eq "gap"} {
-            set gap [expr {[llength $result] > 0}]
-        } elseif {[llength $group]} {
-            if {$gap} {lappend result {*}[lrepeat $::gap_tracks ""]}
-            set gap 0
-            lappend result {*}$group
-        }
-    }
-    return $result
-}
-
 proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
-        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+proc pad {layer x y half_x half_y} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+# Contacts and vias as cut and landing pads: layer, half width, half height
+set vias {
+    mcon  {viali 0.085 0.085  m1 0.115 0.145}
+    via1  {via1 0.13 0.13  m1 0.13 0.18  m2 0.13 0.18}
+    via2  {via2 0.14 0.14  m2 0.14 0.19  m3 0.19 0.165}
+    via3  {via3 0.16 0.16  m3 0.21 0.165  m4 0.165 0.165}
+}
+foreach {kind pads} $vias {
+    proc $kind {x y} [list foreach {layer half_x half_y} $pads {pad $layer $x $y $half_x $half_y}]
 }
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
+# Metal1 stub from y1 to a track at y2
+proc stub {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    via1 $x $y2
 }
 
-# Substrate or well tap strip across a block, joined to the guard ring at both ends
-proc tap_strip {kind width y} {
-    box values 0um [on_grid $y]um [on_grid $width]um [on_grid $y]um
-    box values [on_grid [expr {$width / 2}]]um [on_grid $y]um [on_grid [expr {$width / 2}]]um [on_grid $y]um
-    if {$kind eq "p"} {
-        sky130::draw_contact $width 0 0 0.08 0.17 nsd nsc li horz
+# Tap strip of a block's kind, contacted along its length
+proc tap {kind x1 y1 x2 y2} {
+    lassign [expr {$kind eq "p" ? {nsubdiff nsubdiffcont} : {psubdiff psubdiffcont}}] diff contact
+    rect $diff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cy [expr {($y1 + $y2) / 2}]
+        rect $contact [expr {$x1 + 0.12}] [expr {$cy - 0.085}] [expr {$x2 - 0.12}] [expr {$cy + 0.085}]
+        rect li [expr {$x1 + 0.04}] [expr {$cy - 0.085}] [expr {$x2 - 0.04}] [expr {$cy + 0.085}]
     } else {
-        sky130::draw_contact $width 0 0 0.08 0.17 psd psc li horz
+        set cx [expr {($x1 + $x2) / 2}]
+        rect $contact [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
+        rect li [expr {$cx - 0.085}] [expr {$y1 + 0.04}] [expr {$cx + 0.085}] [expr {$y2 - 0.04}]
     }
 }
 
 # Read a generated cell back as rectangles in um
-proc read_cell {def} {
-    writeall force $def
-    set file [open $def.mag]
-    set scale 0.01
-    set layer ""
+proc read_cell {name} {
+    writeall force $name
+    set file [open $name.mag]
     set shapes {}
     foreach line [split [read $file] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend shapes $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                [expr {$x2 * $scale}] [expr {$y2 * $scale}]
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes $layer [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]
         }
     }
     close $file
-    file delete $def.mag
+    file delete $name.mag
     return $shapes
 }
 
-proc bounds {shapes layers} {
+proc bounds {shapes pattern} {
     set box {1e9 1e9 -1e9 -1e9}
     foreach {layer x1 y1 x2 y2} $shapes {
-        if {$layers ne "*" && [lsearch $layers $layer] < 0} continue
-        set box [list [expr {min([lindex $box 0], $x1)}] [expr {min([lindex $box 1], $y1)}] \
-            [expr {max([lindex $box 2], $x2)}] [expr {max([lindex $box 3], $y2)}]]
+        if {![regexp $pattern $layer]} continue
+        lassign $box a b c d
+        set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
     }
     return $box
 }
 
-# Generate one kit cell in a scratch cell and remember its geometry
+# Generate a kit cell once, and keep its name and geometry
 proc generate {key generator args} {
     global variants
     if {[info exists variants($key)]} {return $variants($key)}
@@ -246,116 +202,173 @@ proc generate {key generator args} {
     box values 0 0 0 0
     set before [cellname list children scratch]
     magic::gencell $generator g[array size variants] {*}$args
-    set def ""
     foreach child [cellname list children scratch] {
-        if {[lsearch $before $child] < 0} {set def $child}
+        if {$child ni $before} {set name $child}
     }
-    set shapes [read_cell $def]
+    set variants($key) [list $name [read_cell $name]]
     load ledtrim_core
-    set variants($key) [list $def $shapes]
     return $variants($key)
 }
 
-proc finger_variant {kind w l} {
-    lassign [generate $kind/$w/$l sky130::sky130_fd_pr__${kind}fet_01v8 w $w l $l nf 1 m 1 \
-        guard 0 topc 0 botc 1 full_metal 1] def shapes
-    set diff [bounds $shapes {pdiff ndiff pdiffc ndiffc pmos nmos}]
+# Fingers on shared diffusion with their gate contacts below and bare strips
+proc finger_cell {model w l nf} {
+    lassign [generate $model/$w/$l/$nf sky130::sky130_fd_pr__$model w $w l $l nf $nf m 1 guard 0 \
+        topc 0 botc 1 full_metal 1 viasrc 0 viadrn 0 viagate 100] name shapes
     set strips {}
     foreach {layer x1 y1 x2 y2} $shapes {
-        if {$layer eq "pdiffc" || $layer eq "ndiffc"} {lappend strips [expr {($x1 + $x2) / 2}]}
+        if {[regexp {diffc$} $layer]} {lappend strips [expr {($x1 + $x2) / 2}]}
     }
-    set pad [bounds $shapes polycont]
-    return [dict create def $def bbox [bounds $shapes *] diff $diff \
-        strips [lsort -real $strips] gate [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}] \
-        pad [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}]]
+    lassign [bounds $shapes {^polycont$}] px1 py1 px2 py2
+    return [dict create name $name diff [bounds $shapes {diff|mos|lvt}] strips [lsort -real $strips] \
+        pads [list [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]]]
 }
 
-# Place a cell with its origin at x, y
-proc place {def x y} {
-    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $def child 0 0
+proc place {name x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $name child 0 0
 }
 
-# Deal unit fingers point-symmetrically over an array
-proc deal {rows columns members} {
-    global device
-    set slots [expr {$rows * $columns}]
-    set half [expr {$slots / 2}]
-    set halves {}
-    set odd {}
-    set total 0
-    foreach member $members {
-        set count [dict get $device($member) fingers]
-        lappend halves [expr {$count / 2}]
-        incr total [expr {$count / 2}]
-        if {$count % 2} {lappend odd $member}
-    }
-    set spread [expr {$half - ([llength $odd] + 1) / 2}]
-    if {$total > $spread} {error "array of $rows x $columns is too small for $members"}
+# Load the table; every PMOS sits in the VDD well and every NMOS on the VSS substrate
+foreach {name model w l fingers drain gate source bulk} $devices {
+    if {$bulk ne [expr {[string match p* $model] ? "VDD" : "VSS"}]} {error "$name: bulk $bulk is not drawn"}
+    set device($name) [dict create name $name model $model w $w l $l fingers $fingers d $drain g $gate s $source]
+    set drawn($name) 0
+}
 
-    # spread each half-count evenly over the first half
-    set first {}
-    set placed [lrepeat [llength $members] 0]
-    for {set slot 0} {$slot < $spread} {incr slot} {
-        set best -1
-        set deficit -1e9
-        foreach member $members count $halves index [lsearch -all $members *] {
-            set want [expr {double($count) * ($slot + 1) / $spread - [lindex $placed $index]}]
-            if {[lindex $placed $index] < $count && $want > $deficit} {
-                set best $index
-                set deficit $want
-            }
-        }
-        if {$best < 0} {
-            lappend first dummy
-        } else {
-            lappend first [lindex $members $best]
-            lset placed $best [expr {[lindex $placed $best] + 1}]
+# Row pieces: DEVICE or DEVICE/FINGERS, dummy/MODEL/W/L/FINGERS, gap/WIDTH
+proc piece {token} {
+    set parts [split $token /]
+    switch [lindex $parts 0] {
+        gap {return [dict create kind gap width [lindex $parts 1]]}
+        dummy {
+            lassign $parts - model w l count
+            set net [expr {[string match p* $model] ? "VDD" : "VSS"}]
+            return [dict create kind fet name dummy model $model w $w l $l count $count d $net g $net s $net]
         }
     }
+    lassign $parts name count
+    set entry $::device($name)
+    return [dict merge $entry [dict create kind fet count [expr {$count eq "" ? [dict get $entry fingers] : $count}]]]
+}
 
-    # keep the first-half slots nearest the centre for the odd units, fill the rest row by row,
-    # and give every slot (row, column) the device of (rows - 1 - row, columns - 1 - column)
-    set centre_row [expr {($rows - 1) / 2.0}]
-    set centre_column [expr {($columns - 1) / 2.0}]
-    set near {}
-    for {set slot 0} {$slot < $half} {incr slot} {
-        set row [expr {$slot / $columns}]
-        set column [expr {$slot % $columns}]
-        lappend near [list $slot [expr {hypot(2.5 * ($row - $centre_row), $column - $centre_column)}]]
+# A short gate gets one generated cell per finger, because the kit alternates its contacts
+proc piece_cell {piece} {
+    dict with piece {}
+    return [finger_cell $model $w $l [expr {$l < 0.26 ? 1 : $count}]]
+}
+
+proc piece_width {piece} {
+    if {[dict get $piece kind] eq "gap"} {return [dict get $piece width]}
+    lassign [dict get [piece_cell $piece] diff] x1 y1 x2 y2
+    set cells [expr {[dict get $piece l] < 0.26 ? [dict get $piece count] : 1}]
+    return [expr {$cells * ($x2 - $x1 + $::finger_gap) - $::finger_gap}]
+}
+
+proc lay_out {tokens x} {
+    set placed {}
+    set last {}
+    foreach token $tokens {
+        set piece [piece $token]
+        if {[llength $last] && "gap" ni [list [dict get $last kind] [dict get $piece kind]]} {
+            set same [expr {[dict get $last w] == [dict get $piece w] && [dict get $last l] == [dict get $piece l]}]
+            set x [expr {$x + ($same ? $::finger_gap : $::device_gap)}]
+        }
+        lappend placed [dict replace $piece x $x]
+        set x [expr {$x + [piece_width $piece]}]
+        set last $piece
     }
-    set near [lmap item [lsort -real -index 1 $near] {lindex $item 0}]
-    set centre [lrange $near 0 [expr {$half - $spread - 1}]]
-    set grid [lrepeat $rows [lrepeat $columns dummy]]
-    set next 0
-    for {set slot 0} {$slot < $half} {incr slot} {
-        if {[lsearch $centre $slot] >= 0} continue
-        set member [lindex $first $next]
-        incr next
-        lset grid [expr {$slot / $columns}] [expr {$slot % $columns}] $member
-        set image [expr {$slots - 1 - $slot}]
-        lset grid [expr {$image / $columns}] [expr {$image % $columns}] $member
-    }
+    return [list $placed $x]
+}
+
+proc span {tokens} {
+    lassign [lay_out $tokens 0] placed x
+    return $x
+}
+
+# Unit fingers outwards from the centre: the odd ones first, then pairs in turn
+proc centre_out {members} {
+    set order {}
     set pairs {}
-    foreach slot $centre {lappend pairs $slot [expr {$slots - 1 - $slot}]}
-    foreach member $odd slot [lrange $pairs 0 [expr {[llength $odd] - 1}]] {
-        lset grid [expr {$slot / $columns}] [expr {$slot % $columns}] $member
+    foreach name $members {
+        set count [dict get $::device($name) fingers]
+        if {$count % 2} {lappend order $name}
+        if {$count > 1} {lappend pairs $name [expr {$count / 2}]}
     }
-    return $grid
+    while {[llength $pairs]} {
+        set left {}
+        foreach {name count} $pairs {
+            lappend order $name $name
+            if {$count > 1} {lappend left $name [expr {$count - 1}]}
+        }
+        set pairs $left
+    }
+    set row [lindex $order 0]
+    foreach {a b} [lrange $order 1 end] {
+        set row [concat [list $a] $row [expr {$b eq "" ? {} : [list $b]}]]
+    }
+
+    # draw neighbouring fingers of one device on shared diffusion
+    set tokens {}
+    foreach name $row {
+        lassign [split [lindex $tokens end] /] last count
+        if {$name eq $last} {
+            lset tokens end $name/[incr count]
+        } else {
+            lappend tokens $name/1
+        }
+    }
+    return $tokens
 }
 
-# Load the table
-foreach {name kind w l fingers drain gate source} $devices {
-    set device($name) [dict create kind $kind w $w l $l fingers $fingers d $drain g $gate s $source]
+# Array rows, each between two dummies
+set pdummy dummy/pfet_01v8/1.1/1.3
+set ndummy dummy/nfet_01v8/6/1.2
+proc band {name half} {
+    set count [dict get $::device($name) fingers]
+    set fingers [expr {$half eq "lower" ? $count - $count / 2 : $count / 2}]
+    return [list $::pdummy/1 $name/$fingers $::pdummy/1]
 }
-foreach {name kind rows columns members} $arrays {
-    set array_grid($name) [deal $rows $columns $members]
-    set row 0
-    foreach line $array_grid($name) {
-        puts stdout "$name row $row: $line"
-        incr row
-    }
+set pedge [list $pdummy/[expr {[dict get $device(pump.XM9) fingers] / 2 + 3}]]
+set pcentre [concat $pdummy/1 [centre_out {trim.XMS0 trim.XMSH1 trim.XMSH2 pump.XM35 trim.XMS1
+    trim.XMS2 trim.XMS3 pump.XM14}] $pdummy/1]
+set nhalf {}
+for {set i 0} {$i < [dict get $device(pump.XM20) fingers] / 4} {incr i} {
+    lappend nhalf pump.XM12/1 pump.XM24/1 pump.XM20/1
 }
+set nrow [concat $ndummy/1 $nhalf gap/$inner_gap [lreverse $nhalf] $ndummy/1]
+set nedge [list $ndummy/[expr {[llength $nhalf] + 1}] gap/$inner_gap $ndummy/[expr {[llength $nhalf] + 1}]]
+
+# Compensator mirror rows: the output finger in the middle, a dummy at each end
+proc mirror_row {reference output} {
+    dict with ::device($reference) {}
+    set end dummy/$model/$w/$l/1
+    return [list $end $reference/[expr {$fingers / 2}] $output $reference/[expr {$fingers - $fingers / 2}] $end]
+}
+
+# Rows from the bottom: {left side} {centre} {right side} and, for a wide row, "outer" so that it
+# does not push the inner riser columns apart
+set nmos_rows [list \
+    [list {} [mirror_row discharge.XM2 discharge.XM4] {discharge.XM5 discharge.XM3} outer] \
+    [list {} $nedge {}] \
+    [list {pump.XM19 pump.XM21 pump.XM32} $nrow {pump.XM33 pump.XM25 pump.XM27}] \
+    [list {} $nrow {}] \
+    [list {} $nedge {}] \
+    [list {pump.XM11 pump.XM13 pump.XM15 trim.XMI0N trim.XMI1N trim.XMI2N trim.XMI3N charge.XM1 charge.XM6} \
+        {} {pump.XM1 pump.XM2 pump.XM3 pump.XM36 pump.XM37}]]
+set trim_switches {trim.XMT0 trim.XMT1 trim.XMT2 trim.XMT3 trim.XMTH}
+foreach slice {0 1 2 3 H} {lappend trim_switches trim.XMB$slice trim.XMA$slice}
+set pmos_rows [list \
+    [list {} $pedge {}] \
+    [list {} [band pump.XM6 lower] {pump.XM5 pump.XM7 pump.XM4}] \
+    [list {} [band pump.XM9 lower] {pump.XM8 pump.XM10}] \
+    [list {pump.XM22 pump.XM31 pump.XM26} [band pump.XM23 lower] {}] \
+    [list {pump.XM34 pump.XM16 pump.XM30 pump.XM18} [band pump.XM17 lower] {}] \
+    [list $trim_switches $pcentre {}] \
+    [list [concat charge.XM4 charge.XM2 [mirror_row charge.XM3 charge.XM5]] [band pump.XM17 upper] {}] \
+    [list {} [band pump.XM23 upper] {}] \
+    [list {} [band pump.XM9 upper] {}] \
+    [list {trim.XMI0P trim.XMI1P trim.XMI2P trim.XMI3P} [band pump.XM6 upper] {discharge.XM1}] \
+    [list {} $pedge {}]]
 
 # Start the cell
 drc off
@@ -363,339 +376,377 @@ load scratch
 load ledtrim_core
 box values 0 0 0 0
 
-# Guard rings and dummies sit on the bulk supply
-set ring_net(p) VDD
-set ring_net(n) VSS
-
-# Draw one finger with its terminal vias, and return its S/D and gate stubs
-proc draw_finger {kind w l x base drain gate source} {
-    set variant [finger_variant $kind $w $l]
-    set bbox [dict get $variant bbox]
-    set diff [dict get $variant diff]
-    set ox [expr {$x - [lindex $bbox 0]}]
-    set oy [expr {$base - [lindex $diff 1]}]
-    place [dict get $variant def] $ox $oy
-    set top [expr {$oy + [lindex $diff 3]}]
-    set via_y [expr {$top + 0.3}]
-    set sd {}
-    foreach strip [dict get $variant strips] net [list $drain $source] {
-        set sx [expr {$ox + $strip}]
-        rect m1 [expr {$sx - 0.13}] [expr {$top - 0.2}] [expr {$sx + 0.13}] $via_y
-        via1 $sx $via_y
-        lappend sd [list $net $sx $via_y]
+# Tracks of a channel from the bottom: cascode nodes, other drains and sources, switch nodes, bias
+# nodes and the supply, then the gates of the row above with a supply between switch lines and bias
+# gates. A switch line that is a drain joins the switch line gates, beside the supply and away
+# from the bias nodes. The cascode node with the least slack (XND) goes first, where it has one neighbour.
+proc channel {sd gates supply} {
+    set rest [concat $::cascode_nodes $::switch_nodes $::switch_lines $::bias_nets $supply]
+    set switching [lmap net [lsort -unique [concat $sd $gates]] {expr {$net in $::switch_lines ? $net : [continue]}}]
+    set biasing [lmap net $gates {expr {$net in $::bias_nets ? $net : [continue]}}]
+    set shield [expr {$supply in $gates || ([llength $switching] && [llength $biasing]) ? $supply : ""}]
+    set list [concat [lmap net $::cascode_nodes {expr {$net in $sd ? $net : [continue]}}] \
+        [lsort [lmap net $sd {expr {$net ni $rest ? $net : [continue]}}]] \
+        [lmap net $::switch_nodes {expr {$net in $sd ? $net : [continue]}}] \
+        [lsort [lmap net $sd {expr {$net in $::bias_nets ? $net : [continue]}}]] $supply \
+        [lsort $switching] [lsort [lmap net $gates {expr {$net ni $rest ? $net : [continue]}}]] $shield [lsort $biasing]]
+    set tracks {}
+    foreach net $list {
+        if {[lindex $tracks end] ne $net} {lappend tracks $net}
     }
-    set gx [expr {$ox + [dict get $variant gate]}]
-    set pad [expr {$oy + [dict get $variant pad]}]
-    set gate_y [expr {$pad - 0.4}]
-    rect m1 [expr {$gx - 0.13}] $gate_y [expr {$gx + 0.13}] $pad
-    via1 $gx $gate_y
-    return [list $sd [list [list $gate $gx $gate_y]]]
+    return $tracks
 }
 
-# Draw the blocks from the bottom up
-set y 0.0
-set channel_stubs {}
-foreach {block kind rowspec} $blocks {
-    set net $ring_net($kind)
-    if {$rowspec eq "array"} {
-        set rowlist {}
-        foreach line $array_grid($block) {lappend rowlist [concat dummy $line dummy]}
-        set is_array 1
-    } else {
-        set rowlist $rowspec
-        set is_array 0
-    }
-
-    # place the fingers of each row from the left
-    set ring_bottom $y
-    set rows_drawn {}
-    set x_right 0.0
-    foreach row $rowlist {
-        set x $ring_margin
-        set placed {}
-        foreach name $row {
-            if {$name eq "dummy"} {
-                set reference [lindex [lsearch -inline -not -all $row dummy] 0]
-                set entry $device($reference)
-                set w [dict get $entry w]
-                set l [dict get $entry l]
-                set nets [list $net $net $net]
-                set count 1
-            } else {
-                set entry $device($name)
-                set w [dict get $entry w]
-                set l [dict get $entry l]
-                set nets [list [dict get $entry d] [dict get $entry g] [dict get $entry s]]
-                set count [expr {$is_array ? 1 : [dict get $entry fingers]}]
-            }
-            for {set i 0} {$i < $count} {incr i} {
-                lappend placed [list $x $w $l {*}$nets]
-                set variant [finger_variant $kind $w $l]
-                set bbox [dict get $variant bbox]
-                set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $::finger_gap}]
+# Draw one row, each piece against the top so that the drain and source stubs stay short;
+# return the strips and one stub for each run of joined gate pads
+proc draw_row {placed top} {
+    set strips {}
+    set runs {}
+    foreach piece $placed {
+        if {[dict get $piece kind] eq "gap"} {
+            lappend runs {}
+            continue
+        }
+        dict with piece {}
+        if {$name ne "dummy"} {incr ::drawn($name) $count}
+        set cell [piece_cell $piece]
+        lassign [dict get $cell diff] dx1 dy1 dx2 dy2
+        lassign [dict get $cell pads] px1 py1 px2 py2
+        set oy [expr {$top - $dy2}]
+        set cells [expr {$l < 0.26 ? $count : 1}]
+        for {set i 0} {$i < $cells} {incr i} {
+            set ox [expr {$x + $i * ($dx2 - $dx1 + $::finger_gap) - $dx1}]
+            place [dict get $cell name] $ox $oy
+            foreach strip [dict get $cell strips] index [lsearch -all [dict get $cell strips] *] {
+                lappend strips [list [expr {($index + $i) % 2 ? $d : $s}] [expr {$ox + $strip}] $top]
             }
         }
-        lappend rows_drawn $placed
-        set x_right [expr {max($x_right, $x)}]
-    }
-    set block_width [expr {$x_right + $ring_margin - $finger_gap}]
-
-    # stack channels and rows, starting with the ring track in channel 0
-    set channel_lower [list [list $net [list 0.9 [expr {$block_width / 2}] [expr {$block_width - 0.9}]] ring_bottom]]
-    set y_track [expr {$y + 0.7}]
-    foreach placed $rows_drawn {
-        # give the channel below a track per S/D net of the row under it, then per gate net of this row
-        set gate_nets {}
-        foreach finger $placed {
-            lassign $finger fx w l drain gate source
-            if {[lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
-        }
-        set lower_nets {}
-        foreach item $channel_lower {
-            if {[lsearch $lower_nets [lindex $item 0]] < 0} {lappend lower_nets [lindex $item 0]}
-        }
-        set lower_nets [ordered $lower_nets $::lower_order]
-        set gate_nets [ordered $gate_nets $::gate_order]
-        set track_y {}
-        set channel_start $y_track
-        foreach n $lower_nets {
-            dict set track_y L$n $y_track
-            set y_track [expr {$y_track + $track_pitch}]
-        }
-        foreach n $gate_nets {
-            dict set track_y G$n $y_track
-            set y_track [expr {$y_track + $track_pitch}]
-        }
-        tap_strip $kind $block_width [expr {($channel_start + $y_track - $track_pitch) / 2}]
-
-        # set the row base so that the lowest gate via clears the last track
-        set drop 0.0
-        foreach finger $placed {
-            lassign $finger fx w l
-            set variant [finger_variant $kind $w $l]
-            set d [expr {[lindex [dict get $variant diff] 1] - [dict get $variant pad] + 0.4}]
-            set drop [expr {max($drop, $d)}]
-        }
-        set base [expr {$y_track - $track_pitch + 0.6 + $drop}]
-
-        # draw the fingers
-        set sd_all {}
-        set gate_all {}
-        set top_max $base
-        foreach finger $placed {
-            lassign $finger fx w l drain gate source
-            lassign [draw_finger $kind $w $l $fx $base $drain $gate $source] sd gates
-            lappend sd_all {*}$sd
-            lappend gate_all {*}$gates
-            foreach s $sd {set top_max [expr {max($top_max, [lindex $s 2])}]}
-        }
-
-        # join the S/D stubs of the row below, or the ring, and the gate stubs to their tracks
-        set channel [list]
-        foreach item $channel_lower {
-            lassign $item n xs from
-            set ty [dict get $track_y L$n]
-            if {$from eq "ring_bottom"} {
-                foreach sx $xs {
-                    via1 $sx $ring_bottom
-                    rect m2 [expr {$sx - 0.14}] $ring_bottom [expr {$sx + 0.14}] $ty
-                    via2 $sx $ty
-                    lappend channel [list $n $sx $ty]
-                }
-            } else {
-                foreach sx $xs {
-                    rect m2 [expr {$sx - 0.14}] $from [expr {$sx + 0.14}] $ty
-                    via2 $sx $ty
-                    lappend channel [list $n $sx $ty]
-                }
-            }
-        }
-        foreach stub $gate_all {
-            lassign $stub n gx gy
-            set ty [dict get $track_y G$n]
-            rect m2 [expr {$gx - 0.14}] $ty [expr {$gx + 0.14}] $gy
-            via2 $gx $ty
-            lappend channel [list $n $gx $ty]
-        }
-        lappend channel_stubs $channel
-
-        # carry the S/D stubs into the next channel
-        set channel_lower {}
-        foreach stub $sd_all {
-            lassign $stub n sx sy
-            lappend channel_lower [list $n [list $sx] $sy]
-        }
-        set y_track [expr {$top_max + 0.6 + $track_pitch}]
-    }
-
-    # close the block with the S/D tracks of the last row and the ring track
-    set lower_nets {}
-    foreach item $channel_lower {
-        if {[lsearch $lower_nets [lindex $item 0]] < 0} {lappend lower_nets [lindex $item 0]}
-    }
-    set track_y {}
-    set channel_start $y_track
-    foreach n [ordered $lower_nets $::lower_order] {
-        dict set track_y L$n $y_track
-        set y_track [expr {$y_track + $track_pitch}]
-    }
-    set ring_track $y_track
-    tap_strip $kind $block_width [expr {($channel_start + $ring_track) / 2}]
-    set ring_top [expr {$ring_track + 0.7}]
-    set channel {}
-    foreach item $channel_lower {
-        lassign $item n xs from
-        set ty [dict get $track_y L$n]
-        foreach sx $xs {
-            rect m2 [expr {$sx - 0.14}] $from [expr {$sx + 0.14}] $ty
-            via2 $sx $ty
-            lappend channel [list $n $sx $ty]
+        set run [list $g [expr {$x - $dx1 + $px1}] [expr {$ox + $px2}] [expr {$oy + $py1}] [expr {$oy + $py2}]]
+        lassign [lindex $runs end] net - end low
+        if {$net eq $g && [lindex $run 1] - $end < 2.0 && [lindex $run 3] == $low} {
+            lset runs end 2 [lindex $run 2]
+        } else {
+            lappend runs $run
         }
     }
-    foreach sx [list 0.9 [expr {$block_width / 2}] [expr {$block_width - 0.9}]] {
-        via1 $sx $ring_top
-        rect m2 [expr {$sx - 0.14}] $ring_track [expr {$sx + 0.14}] $ring_top
-        via2 $sx $ring_track
-        lappend channel [list $net $sx $ring_track]
+    set stubs {}
+    foreach run $runs {
+        if {![llength $run]} continue
+        lassign $run net x1 x2 low high
+        rect m1 $x1 $low $x2 $high
+        lappend stubs [list $net [expr {($x1 + $x2) / 2}] $high]
     }
-    lappend channel_stubs $channel
+    return [list $strips $stubs]
+}
 
-    # guard ring and well
+# Draw a block from y, its arrays centred on x = 0 and the side devices beyond the inner riser columns
+proc draw_block {block kind rows y} {
+    set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set edge 0
+    foreach row $rows {
+        lassign $row left centre right outer
+        if {$outer eq "" && [llength [concat $left $right]]} {set edge [expr {max($edge, [span $centre] / 2)}]}
+    }
+    set ::half_width($block) $edge
+
+    # place every row and find its height, and the nets of every channel
+    foreach row $rows index [lsearch -all $rows *] {puts "$block row $index: [lindex $row 1]"}
+    set xmin 0
+    set xmax 0
+    set channels {}
+    set heights {}
+    set depths {}
+    set below {}
+    foreach row [concat $rows [list {}]] {
+        lassign $row left centre right
+        set side [expr {max($edge, [span $centre] / 2) + $::inner_gap}]
+        set placed [concat [lindex [lay_out $left [expr {-$side - [span $left]}]] 0] \
+            [lindex [lay_out $centre [expr {-[span $centre] / 2}]] 0] [lindex [lay_out $right $side] 0]]
+        set height 0
+        set depth 0
+        set gates {}
+        foreach piece $placed {
+            set xmin [expr {min($xmin, [dict get $piece x])}]
+            set xmax [expr {max($xmax, [dict get $piece x] + [piece_width $piece])}]
+            if {[dict get $piece kind] eq "gap"} continue
+            lassign [dict get [piece_cell $piece] diff] x1 y1 x2 y2
+            lassign [dict get [piece_cell $piece] pads] px1 py1
+            set height [expr {max($height, $y2 - $y1)}]
+            set depth [expr {max($depth, $y2 - $py1)}]
+            lappend gates [dict get $piece g]
+        }
+        set sd [concat {*}[lmap piece $below {expr {[dict get $piece kind] eq "fet" ? [list [dict get $piece d] [dict get $piece s]] : [continue]}}]]
+        lappend channels [channel [lsort -unique $sd] [lsort -unique $gates] $supply]
+        lappend placed_rows $placed
+        lappend heights $height
+        lappend depths [expr {$depth - $height}]
+        set below $placed
+    }
+    set left [expr {$xmin - 1.2}]
+    set right [expr {$xmax + 1.2}]
+
+    # row positions; in the PMOS block the rows lie symmetric about the middle row
+    set count [llength $rows]
+    set pitches {}
+    for {set j 0} {$j < $count - 1} {incr j} {
+        lappend pitches [expr {[lindex $heights $j] + 0.35 + [llength [lindex $channels $j+1]] * $::track_pitch \
+            + [lindex $depths $j+1]}]
+    }
     if {$kind eq "p"} {
-        set ring_types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-        rect nwell -0.6 [expr {$ring_bottom - 0.6}] [expr {$block_width + 0.6}] [expr {$ring_top + 0.6}]
+        set pitches [lmap a $pitches b [lreverse $pitches] {expr {max($a, $b)}}]
+    }
+    set bottoms [list [expr {$y + 0.35 + [llength [lindex $channels 0]] * $::track_pitch + [lindex $depths 0]}]]
+    foreach pitch $pitches {lappend bottoms [expr {[lindex $bottoms end] + $pitch}]}
+
+    # channels: the tracks, with a tap strip under the supply track and tied to it
+    set floor $y
+    for {set j 0} {$j <= $count} {incr j} {
+        set names [lindex $channels $j]
+        foreach net $names k [lsearch -all $names *] {
+            lappend ys($j) [expr {$floor + 0.5 + $k * $::track_pitch}]
+        }
+        set k [lsearch $names $supply]
+        set tap_y [lindex $ys($j) $k]
+        tap $kind [expr {$left - 0.41}] [expr {$tap_y - 0.205}] [expr {$right + 0.41}] [expr {$tap_y + 0.205}]
+        mcon [expr {$left + 0.5}] $tap_y
+        via1 [expr {$left + 0.5}] $tap_y
+        dict lappend ends "$j $k" [expr {$left + 0.5}]
+        if {$j < $count} {set floor [expr {[lindex $bottoms $j] + [lindex $heights $j]}]}
+    }
+    set top [expr {[lindex $ys($count) end] + 0.8}]
+
+    # rows, with drain and source stubs up to the channel above and gate stubs down to the one below
+    for {set j 0} {$j < $count} {incr j} {
+        set bottom [lindex $bottoms $j]
+        lassign [draw_row [lindex $placed_rows $j] [expr {$bottom + [lindex $heights $j]}]] strips stubs
+        set above [expr {$j + 1}]
+        foreach strip $strips {
+            lassign $strip net sx sy
+            set k [lsearch [lindex $channels $above] $net]
+            mcon $sx [expr {$sy - 0.1}]
+            stub $sx [expr {$sy - 0.1}] [lindex $ys($above) $k]
+            dict lappend ends "$above $k" $sx
+        }
+        foreach gate $stubs {
+            lassign $gate net gx gy
+            set k [lindex [lsearch -all [lindex $channels $j] $net] end]
+            stub $gx $gy [lindex $ys($j) $k]
+            dict lappend ends "$j $k" $gx
+        }
+    }
+    dict for {key xs} $ends {
+        lassign $key j k
+        lappend ::tracks [list $block [lindex $channels $j $k] [lindex $ys($j) $k] $xs]
+    }
+
+    # guard ring, and the n-well of a PMOS block
+    set outer [list [expr {$left - 0.41}] [expr {$y - 0.41}] [expr {$right + 0.41}] [expr {$top + 0.41}]]
+    lassign $outer x1 y1 x2 y2
+    tap $kind $x1 $y1 $x2 $y
+    tap $kind $x1 $top $x2 $y2
+    tap $kind $x1 $y1 $left $y2
+    tap $kind $right $y1 $x2 $y2
+    if {$kind eq "p"} {rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]}
+    set ::extent($block) $outer
+    return $y2
+}
+
+# Draw the blocks and check the finger count of every device
+set tracks {}
+set top [draw_block nmos n $nmos_rows 0]
+set top [draw_block pmos p $pmos_rows [expr {$top + $block_gap}]]
+foreach name [array names device] {
+    if {$drawn($name) != [dict get $device($name) fingers]} {
+        error "$name: $drawn($name) fingers drawn, [dict get $device($name) fingers] in the table"
+    }
+}
+
+# Riser columns: side zones outside the rings, inner columns beside the arrays
+lassign $extent(nmos) outer_left - outer_right
+lassign $extent(pmos) x1 - x2
+set outer_left [expr {min($outer_left, $x1) - $zone_gap}]
+set outer_right [expr {max($outer_right, $x2) + $zone_gap}]
+foreach net $zone_left {
+    dict set riser_x left,$net [expr {$outer_left - [lsearch $zone_left $net] * $riser_pitch}]
+}
+foreach net $zone_right {
+    dict set riser_x right,$net [expr {$outer_right + [lsearch $zone_right $net] * $riser_pitch}]
+}
+foreach {block column nets} $inner_risers {
+    set start [dict get [list left [expr {-$half_width($block) - 0.8}] right [expr {$half_width($block) + 0.8}] centre 0] $column]
+    set step [expr {$column eq "left" ? -$riser_pitch : $riser_pitch}]
+    foreach net $nets {
+        dict set riser_x $block,$net [expr {$start + [lsearch $nets $net] * $step}]
+    }
+}
+
+# Extend every track to its riser: the block's inner one, else the nearer zone
+foreach track $tracks {
+    lassign $track block net ty xs
+    dict incr track_count $net
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    set keys [lmap key [list $block,$net [expr {$middle < 0 ? "left" : "right"}],$net left,$net right,$net] {
+        expr {[dict exists $riser_x $key] ? $key : [continue]}}]
+    if {[llength $keys]} {
+        set key [lindex $keys 0]
+        lappend xs [dict get $riser_x $key]
+        via1 [dict get $riser_x $key] $ty
+        dict lappend riser_y $key $ty
     } else {
-        set ring_types {plus_diff_type psd plus_contact_type psc sub_type psub}
+        dict lappend lone $net $ty
     }
-    set ring [dict merge $sky130::ruleset $ring_types {full_metal 1 viagb 100 viagt 100 viagl 0 viagr 0}]
-    set cx [expr {$block_width / 2}]
-    set cy [expr {($ring_bottom + $ring_top) / 2}]
-    box values [on_grid $cx]um [on_grid $cy]um [on_grid $cx]um [on_grid $cy]um
-    sky130::guard_ring $block_width [expr {$ring_top - $ring_bottom}] $ring
-
-    set y [expr {$ring_top + $block_gap}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$ty - $track_width / 2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$ty + $track_width / 2}]
+}
+foreach net [dict keys [expr {[info exists lone] ? $lone : {}}]] {
+    if {[dict get $track_count $net] > 1} {error "net $net has [dict get $track_count $net] tracks and no riser"}
 }
 
-# MIM rows, each above a band of tracks
-set cap_rows {}
-foreach {name side top bottom row} $capacitors {
-    while {[llength $cap_rows] <= $row} {lappend cap_rows {}}
-    lset cap_rows $row [concat [lindex $cap_rows $row] [list [list $name $side $top $bottom]]]
+# MIM grid over the blocks: VDD bottom plates in the upper half, VSS in the lower; every net leaves
+# on metal4 to a metal3 band line above or below the grid, where it drops onto its zone risers
+set top_band {VBP VCP VSPOFF VDD}
+set bottom_band {VBN VCN VSNOFF DG VSS}
+set units {}
+foreach {name side top_net bottom_net slots} $capacitors {
+    foreach {column row} $slots {lappend units [list $side $top_net $bottom_net $column $row]}
 }
-foreach capacitor_row $cap_rows {
-    # place the capacitors of this row side by side
-    set x 0.0
-    set placements {}
-    foreach capacitor $capacitor_row {
-        lassign $capacitor name side top bottom
-        lassign [generate mim/$side sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax 40 lmax 40] def shapes
-        set bbox [bounds $shapes {metal3 metal4}]
-        set plate [bounds $shapes mimcapcontact]
-        set strip [bounds $shapes via3]
-        set strip_m4 [bounds [concat {*}[lmap {layer x1 y1 x2 y2} $shapes {
-            if {$layer eq "metal4" && $x1 >= [lindex $strip 0] - 0.2} {list $layer $x1 $y1 $x2 $y2} else continue
-        }]] *]
-        lappend placements [list $def [expr {$x - [lindex $bbox 0]}] $bbox $plate $strip_m4 $top $bottom]
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $cap_gap}]
-    }
-    # give the band a track per net, then rise in M4 to each top plate and bottom strip
-    set nets {}
-    foreach placement $placements {
-        lassign $placement def ox bbox plate strip top bottom
-        foreach n [list $top $bottom] {if {[lsearch $nets $n] < 0} {lappend nets $n}}
-    }
-    set track_y {}
-    set y_track [expr {$y + 0.7}]
-    foreach n [ordered $nets $::lower_order] {
-        dict set track_y $n $y_track
-        set y_track [expr {$y_track + $track_pitch}]
-    }
-    set base [expr {$y_track + 0.9}]
-    set height 0.0
-    set channel {}
-    foreach placement $placements {
-        lassign $placement def ox bbox plate strip top bottom
-        set oy [expr {$base - [lindex $bbox 1]}]
-        place $def $ox $oy
-        set px [expr {$ox + [lindex $plate 0] + 1.0}]
-        set ty [dict get $track_y $top]
-        rect m4 [expr {$px - 0.5}] $ty [expr {$px + 0.5}] [expr {$oy + [lindex $plate 1] + 0.5}]
-        via3 $px $ty
-        lappend channel [list $top $px $ty]
-        set sx [expr {$ox + ([lindex $strip 0] + [lindex $strip 2]) / 2}]
-        set ty [dict get $track_y $bottom]
-        rect m4 [expr {$ox + [lindex $strip 0]}] $ty [expr {$ox + [lindex $strip 2]}] [expr {$oy + [lindex $strip 1] + 0.5}]
-        via3 $sx $ty
-        lappend channel [list $bottom $sx $ty]
-        set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
-    }
-    lappend channel_stubs $channel
-    set y [expr {$base + $height + $block_gap}]
+set columns [expr {[tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 3}]] + 1}]
+set rows [expr {[tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 4}]] + 1}]
+lassign [generate mim/31.6 sky130::sky130_fd_pr__cap_mim_m3_1 w 31.6 l 31.6 wmax 40 lmax 40] - shapes
+lassign [bounds $shapes {^metal3$}] x1 y1 x2 y2
+set pitch_x [expr {$x2 - $x1 + 4.0}]
+set pitch_y [expr {$y2 - $y1 + 1.5}]
+set grid_x [expr {($outer_left + $outer_right - $columns * $pitch_x + 4.0) / 2}]
+set grid_y [expr {($top - $rows * $pitch_y + 1.5) / 2}]
+set band_high [expr {max($top, $grid_y + $rows * $pitch_y) + 2.0}]
+set band_low [expr {min(0, $grid_y) - 2.0}]
+proc band_y {net} {
+    if {$net in $::top_band} {return [expr {$::band_high + [lsearch $::top_band $net] * 1.5}]}
+    return [expr {$::band_low - [lsearch $::bottom_band $net] * 1.5}]
 }
+foreach unit $units {
+    lassign $unit side top_net bottom_net column row
+    lassign [generate mim/$side sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax 40 lmax 40] cell shapes
+    lassign [bounds $shapes {^metal3$}] mx1 my1
+    set ox [expr {$grid_x + $column * $pitch_x - $mx1}]
+    set oy [expr {$grid_y + $row * $pitch_y - $my1}]
+    place $cell $ox $oy
+    lassign [bounds $shapes {^mimcapcontact$}] cx1 cy1 cx2 cy2
+    lassign [bounds $shapes {^via3$}] sx1 sy1 sx2 sy2
+    set up [expr {$top_net in $top_band}]
 
-# Tracks: one per net and channel group, joined by M4 spines left of the blocks
-set all_tracks {}
-foreach channel $channel_stubs {
-    set groups {}
-    foreach stub $channel {
-        lassign $stub n sx ty
-        dict lappend groups "$n $ty" $sx
-    }
-    dict for {key xs} $groups {
-        lassign $key n ty
-        lappend all_tracks [list $n $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-}
-set spine_nets {}
-foreach track $all_tracks {dict incr track_count [lindex $track 0]}
-dict for {n count} $track_count {
-    if {$count > 1 || [lsearch $ports $n] >= 0} {lappend spine_nets $n}
-}
-set spine_nets [ordered $spine_nets $spine_order]
-set index 0
-foreach n $spine_nets {
-    dict set spine_x $n [expr {$spine_left - $index * $spine_pitch}]
-    incr index
-}
-foreach track $all_tracks {
-    lassign $track n ty x1 x2
-    set half [expr {$track_width / 2}]
-    if {[dict exists $spine_x $n]} {
-        set sx [dict get $spine_x $n]
-        set x1 [expr {min($x1, $sx)}]
-        via3 $sx $ty
-        dict lappend spine_span $n $ty
-    }
-    rect m3 [expr {$x1 - 0.19}] [expr {$ty - $half}] [expr {$x2 + 0.19}] [expr {$ty + $half}]
-    dict lappend net_track $n [list $ty $x1 $x2]
-}
-dict for {n ys} $spine_span {
-    set sx [dict get $spine_x $n]
-    set half [expr {$spine_width / 2}]
-    rect m4 [expr {$sx - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
-        [expr {$sx + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-}
+    # bottom plate: its contact strip carried on to the band
+    set y [band_y $bottom_net]
+    set x [expr {$ox + ($sx1 + $sx2) / 2}]
+    rect m4 [expr {$ox + $sx1 - 0.08}] [expr {$oy + ($up ? $sy1 : $sy2)}] [expr {$ox + $sx2 + 0.08}] $y
+    via3 $x $y
+    lappend band_x $bottom_net $x
 
-# Port labels on the spines, or on the only track
-set index 1
-foreach n $ports {
-    if {[dict exists $spine_span $n]} {
-        set sx [dict get $spine_x $n]
-        set ys [dict get $spine_span $n]
-        set ly [tcl::mathfunc::min {*}$ys]
-        box values [on_grid [expr {$sx - 0.2}]]um [on_grid [expr {$ly - 0.165}]]um [on_grid [expr {$sx + 0.2}]]um [on_grid [expr {$ly + 0.165}]]um
-        label $n c metal4
+    # top plate: straight out at the edge of the grid, else through the gap on its left
+    set y [band_y $top_net]
+    set x [expr {$ox + ($cx1 + $cx2) / 2}]
+    if {$row == ($up ? $rows - 1 : 0)} {
+        rect m4 [expr {$x - 1.0}] [expr {$oy + ($up ? $cy2 : $cy1)}] [expr {$x + 1.0}] $y
     } else {
-        lassign [lindex [dict get $net_track $n] 0] ty x1 x2
-        box values [on_grid $x1]um [on_grid [expr {$ty - 0.165}]]um [on_grid [expr {$x1 + 0.3}]]um [on_grid [expr {$ty + 0.165}]]um
-        label $n c metal3
+        set x [expr {$grid_x + $column * $pitch_x - 2.0}]
+        set cy [expr {$oy + ($cy1 + $cy2) / 2}]
+        rect m4 [expr {$x - 0.5}] [expr {$cy - 1.0}] [expr {$ox + $cx1 + 0.5}] [expr {$cy + 1.0}]
+        rect m4 [expr {$x - 0.5}] $cy [expr {$x + 0.5}] $y
     }
-    port make $index
-    incr index
+    via3 $x $y
+    lappend band_x $top_net $x
+}
+foreach net [concat $top_band $bottom_band] {
+    set y [band_y $net]
+    set xs [lmap {name x} $band_x {expr {$name eq $net ? $x : [continue]}}]
+    foreach side {left right} {
+        if {![dict exists $riser_x $side,$net]} continue
+        lappend xs [dict get $riser_x $side,$net]
+        via2 [lindex $xs end] $y
+        via1 [lindex $xs end] $y
+        dict lappend riser_y $side,$net $y
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.3}]
+}
+
+# Boost capacitors beside the grid, top plates on the cascode nodes and bottom plates on the switch
+# lines. Other metal3 is kept 1.2 um from a bottom plate and 1.34 um from a top plate, as the kit's
+# MIM rules require.
+proc boost {name side} {
+    lappend ::boosts $name
+    lassign [generate mim/$side sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax 40 lmax 40] cell shapes
+    lassign [bounds $shapes {^mimcap$}] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    lassign [bounds $shapes {^metal3$}] x1 y1 x2 y2
+    return [list $cell $cx $cy [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]]
+}
+set boosts {}
+
+# place XC9 left of the grid, its top plate reaching the lowest XP track on metal4 and its bottom
+# plate dropping onto the UP track beneath
+lassign [boost pump.XC9 3.6] cell cx cy x1 y1 x2 y2
+set track_y [tcl::mathfunc::min {*}[dict get $riser_y pmos,XP]]
+set up_y [tcl::mathfunc::max {*}[dict get $riser_y left,UP]]
+set x [expr {$grid_x - 1.5 - $x2}]
+set y [expr {$track_y + 1.5 - $y1}]
+if {$up_y < $y + $y1 + 0.5 || $up_y > $y + $y2 - 0.5} {error "pump.XC9: no UP track under its bottom plate"}
+place $cell [expr {$x - $cx}] [expr {$y - $cy}]
+foreach track $tracks {
+    lassign $track block net ty xs
+    if {$net eq "XP" && $ty == $track_y} {set end [tcl::mathfunc::min {*}$xs]}
+}
+via2 $end $track_y
+pad m3 $end $track_y 0.25 0.25
+via3 $end $track_y
+rect m4 [expr {$x - 0.2}] [expr {$track_y - 0.2}] $end [expr {$track_y + 0.2}]
+rect m4 [expr {$x - 0.2}] $track_y [expr {$x + 0.2}] $y
+via2 [expr {$x + $x2 - 1.0}] $up_y
+
+# place XC10 under the bottom band lines; XN runs down the grid's middle gap on metal3, beside the VBN
+# strap, and over the bands on metal4, and the bottom plate runs under the VSS band to DNB's riser
+lassign [boost pump.XC10 2.8] cell cx cy x1 y1 x2 y2
+set track_y [tcl::mathfunc::min {*}[dict get $riser_y nmos,XN]]
+set gap_right [expr {$grid_x + $columns / 2 * $pitch_x}]
+set drop [expr {$gap_right - 1.41}]
+set x [expr {$gap_right - 0.55}]
+set y [expr {[band_y VSS] - 1.6 - $y2}]
+set turn [expr {[band_y VBN] + 1.1}]
+place $cell [expr {$x - $cx}] [expr {$y - $cy}]
+rect m2 [expr {$drop - 0.14}] [expr {$track_y - 0.1}] [dict get $riser_x nmos,XN] [expr {$track_y + 0.1}]
+via2 $drop $track_y
+rect m3 [expr {$drop - 0.15}] $turn [expr {$drop + 0.15}] [expr {$track_y + 0.19}]
+rect m3 [expr {$drop - 0.15}] [expr {$turn - 0.2}] [expr {$x + 0.21}] [expr {$turn + 0.2}]
+via3 $x $turn
+rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $turn
+set riser [dict get $riser_x right,DNB]
+rect m3 [expr {$x + $x2 - 0.3}] [expr {$y - 0.2}] [expr {$riser + 0.3}] [expr {$y + 0.2}]
+via2 $riser $y
+via1 $riser $y
+dict lappend riser_y right,DNB $y
+
+# Risers, and the port labels on the zone risers
+dict for {key ys} $riser_y {
+    set x [dict get $riser_x $key]
+    rect m1 [expr {$x - $riser_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + $riser_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+foreach net $ports index [lsearch -all $ports *] {
+    set key [expr {[dict exists $riser_y left,$net] ? "left,$net" : "right,$net"}]
+    set x [dict get $riser_x $key]
+    set y [tcl::mathfunc::min {*}[dict get $riser_y $key]]
+    box values [grid [expr {$x - $riser_width / 2}]]um [grid $y]um [grid [expr {$x + $riser_width / 2}]]um [grid [expr {$y + 0.3}]]um
+    label $net c metal1
+    port make [expr {$index + 1}]
 }
 
 # Write the cell; gencell leaves a fixed boundary on the parent that would misstate the area
 property FIXED_BBOX ""
-puts stdout "ledtrim_core: [llength $spine_nets] spines, [llength $all_tracks] tracks"
+select top cell
+lassign [box values] x1 y1 x2 y2
+set fingers 0
+foreach name [array names drawn] {incr fingers $drawn($name)}
+puts [format "ledtrim_core: %.1f x %.1f um, %d devices in %d fingers, %d MIM units and %d boost capacitors" \
+    [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [array size device] $fingers [llength $units] [llength $boosts]]
 gds write ledtrim_core.gds
 quit -noprompt

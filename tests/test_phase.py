@@ -53,7 +53,7 @@ def test_trails_grow_with_the_error():
     clean = phase.clean_cycles(phases)
     for value, index in after.items():
         following = min(cycle for cycle in clean if cycle > index)
-        assert following - index == (2 if abs(value) < 1e-9 else 6)
+        assert following - index == (2 if abs(value) < 1e-9 else 3)
     with pytest.raises(MeasureError):
         phase.schedule(trails=(2, 2))
 
@@ -82,13 +82,13 @@ def test_analyse_counts_the_carry_over():
     analysis = phase.analyse(phases, synthetic(phases, carry=0.1e-6, reach=min(phase.TRAILS) - 1))
     for value, net in analysis.points:
         assert net == pytest.approx(25.1e-6 * value, rel=1e-9, abs=0)
-    analysis = phase.analyse(phases, synthetic(phases, carry=0.1e-6, decay=0.1, reach=3))
+    phases = phase.schedule(trails=(3,) * len(phase.MAGNITUDES))
+    analysis = phase.analyse(phases, synthetic(phases, carry=0.1e-6, decay=0.1, reach=2))
     for value in (5e-9, -5e-9):
         net = dict(analysis.points)[value]
-        assert net == pytest.approx(25.111e-6 * value, rel=1e-9, abs=0)
+        assert net == pytest.approx(25.11e-6 * value, rel=1e-9, abs=0)
         carry = analysis.carry[value]
-        assert carry[:3] == pytest.approx([0.1e-6 * value, 0.01e-6 * value, 0.001e-6 * value], rel=1e-9, abs=0)
-        assert carry[3:] == pytest.approx([0, 0], abs=1e-24)
+        assert carry == pytest.approx([0.1e-6 * value, 0.01e-6 * value], rel=1e-9, abs=0)
 
 
 def test_repeat_is_blind_to_carry_over_that_dies_before_the_clean_cycle():

@@ -22,10 +22,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=OUT}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {sense, in triode above 0.7 V, 0.5 uA at VDD - 0.4 V} 60 -60 0 0 0.2 0.2 {}
+T {sense, in triode above 0.7 V, about 0.9 uA at VDD - 0.4 V} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
 L=0.15
-W=16.8
+W=5.04
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,11 +41,11 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=R}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {replica of the output switch, 40 times} 460 -60 0 0 0.2 0.2 {}
+T {replica of the output switch, 12 times} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3
 L=2
-W=34
-nf=4
+W=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=R}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=G}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=G}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {mirror reference, 68 times the output} 860 -60 0 0 0.2 0.2 {}
+T {mirror reference, 12 unit fingers of 0.5/2 um against the output finger} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
 L=0.15
 W=0.42
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=S}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=XP}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
-T {output, 1/68 of the sense current} 1660 -60 0 0 0.2 0.2 {}
+T {output, one unit finger, 1/12 of the sense current} 1660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6
 L=0.5
 W=3

@@ -25,8 +25,8 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {sense, 3.3 uA at 0.4 V, off above 0.8 V} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
 L=2
-W=24
-nf=4
+W=31
+nf=62
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,10 +41,10 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=G}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=R}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {mirror reference, 48 times the output} 460 -60 0 0 0.2 0.2 {}
+T {mirror reference, 62 unit fingers of 0.5/2 um against the output finger} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3
 L=0.15
-W=16.8
+W=26.04
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=R}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {replica of the output switch, 40 times} 860 -60 0 0 0.2 0.2 {}
+T {replica of the output switch, 62 times} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4
 L=2
 W=0.5
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=XN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {output, 1/40 of the sense current} 1260 -60 0 0 0.2 0.2 {}
+T {output, one unit finger, 1/62 of the sense current} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5
 L=0.15
 W=0.42

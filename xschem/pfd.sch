@@ -36,14 +36,14 @@ T {NAND of both Q, both stacking orders} 1660 820 0 0 0.2 0.2 {}
 T {NAND of both Q, both stacking orders} 2060 820 0 0 0.2 0.2 {}
 T {NAND of both Q, both stacking orders} 2460 820 0 0 0.2 0.2 {}
 T {NAND of both Q, both stacking orders} 2860 820 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 60 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 460 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 860 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 1260 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 1660 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 2060 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 2460 1120 0 0 0.2 0.2 {}
-T {L 4 sets a reset pulse of about 32 ns at tt, longer than the recovery of the UP cascode node} 2860 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 60 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 460 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 860 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 1260 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 1660 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 2060 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 2460 1120 0 0 0.2 0.2 {}
+T {L 1.35 sets a reset pulse of 3.4 ns at fast to 5.8 ns at slow, longer than the branch turn-on} 2860 1120 0 0 0.2 0.2 {}
 T {drives four reset gates} 60 1420 0 0 0.2 0.2 {}
 T {drives four reset gates} 460 1420 0 0 0.2 0.2 {}
 T {drives four reset gates} 860 1420 0 0 0.2 0.2 {}
@@ -661,7 +661,7 @@ C {lab_pin.sym} 2780 900 0 0 {name=l126 lab=q_up}
 C {lab_pin.sym} 2820 930 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 900 0 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPD1
-L=4.0
+L=1.35
 W=0.84
 nf=1
 mult=1
@@ -679,7 +679,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=both_b}
 C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=dly1}
 C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MND1
-L=4.0
+L=1.35
 W=0.42
 nf=1
 mult=1
@@ -697,7 +697,7 @@ C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=both_b}
 C {lab_pin.sym} 420 1230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPD2
-L=4.0
+L=1.35
 W=0.84
 nf=1
 mult=1
@@ -715,7 +715,7 @@ C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=dly1}
 C {lab_pin.sym} 820 1230 0 0 {name=l139 lab=dly2}
 C {lab_pin.sym} 820 1200 0 0 {name=l140 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MND2
-L=4.0
+L=1.35
 W=0.42
 nf=1
 mult=1
@@ -733,7 +733,7 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=dly1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPD3
-L=4.0
+L=1.35
 W=0.84
 nf=1
 mult=1
@@ -751,7 +751,7 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l146 lab=dly2}
 C {lab_pin.sym} 1620 1230 0 0 {name=l147 lab=dly3}
 C {lab_pin.sym} 1620 1200 0 0 {name=l148 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MND3
-L=4.0
+L=1.35
 W=0.42
 nf=1
 mult=1
@@ -769,7 +769,7 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l150 lab=dly2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l152 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPD4
-L=4.0
+L=1.35
 W=0.84
 nf=1
 mult=1
@@ -787,7 +787,7 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l154 lab=dly3}
 C {lab_pin.sym} 2420 1230 0 0 {name=l155 lab=both_d}
 C {lab_pin.sym} 2420 1200 0 0 {name=l156 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MND4
-L=4.0
+L=1.35
 W=0.42
 nf=1
 mult=1

@@ -33,3 +33,13 @@ The same copy was used for three side checks at 1.8 V, which are kept only as po
 What remains follows the NMOS corner: fs sits 0.105 uA above sf and fast 0.049 uA above slow in the CI run.
 The tail balance can move all five corners together, so at best fs and sf would sit at +0.052 and -0.053 uA, still outside 0.05 uA.
 The rows stay open with their best figures, from the CI run in the README.
+
+Fifth attempt: clamped branches
+-------------------------------
+
+The rebuilt branches clamp their switched nodes to fixed off levels, so the source tails no longer reach OUT, and the straps of SP and SN are 64 and 26 fF instead of 337 and 151 fF.
+With a 62 fF boost from UP to XP the forced pulses met at tt, slow, sf and fs (at most 0.020 uA at the best code) but gave 0.096 uA at fast, and code 0, which had been met, rose to 0.084 uA there.
+The boost's charge scales with VDD, and at fast (1.98 V and 125 C) XP leaks back up between the 100 ns pulses, so each pulse returned about 10 fC more UP charge than the DC mismatch predicts.
+Without any boost fast gave -0.046 uA at the best code but 0.063 uA at code 0.
+A 37 fF part of the boost switched off by CAL through a NOR gate left its capacitor as a load on XP during calibration, and code 0 then missed at tt (0.066 uA) and slow (0.075 uA).
+The boost is now a single 28 fF capacitor: code 0 is met at every corner (0.050 uA at fast, 0.002 to 0.032 uA elsewhere, development runs), and the best code and codes 8 and 15 miss at fast alone (0.066, 0.065 and 0.084 uA).

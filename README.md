@@ -74,11 +74,13 @@ Longer records are make targets whose results are committed: `make crossed` (blo
 
 ## Design
 
-The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (28 ns at tt, from reset delay inverters of L = 4 um), which outlasts the turn-on of both branches, so the detector has no dead zone.
+The PFD drives the pump switches directly. UPB closes the PMOS switch in the source of the UP current source and DN the NMOS switch in the source of the DN source, so there is no steering branch. Both branches are cascoded, and the pump output OUT reaches the loop filter through switch S1 of cal_route. At zero phase error both switches close for the reset pulse of the PFD (4.1 ns at tt, from reset-delay inverters of L = 1.35 um), which outlasts the turn-on of both branches, so the detector has no dead zone.
 
-The charge compensator (comp_charge) senses OUT with a long NMOS in triode, whose drain a cascode on VCN holds near 0.15 V, so its current grows linearly with OUT. The current is mirrored into the UP branch at 1/68, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT. Each compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. Each mirror gate line also carries an antiphase copy of its source and switch, so the channel charge of a source turning on is returned by its copy turning off. The DN switched node carries a PMOS gate capacitor that balances the charge that the DN branch draws after its switch opens against that of the UP branch, and because it is a transistor capacitance it follows the UP side over process. comp_discharge's mirror node carries a 2 pF capacitor, and in the drawn core supply tracks separate the switch lines from the bias nodes, so that no switching edge moves a bias.
+A source switch leaves its switched node to discharge slowly, which delays the gate charge of the source and, through it, the kick on the gate line. Each switched node (SP, SN and those of the copies) therefore has a clamp switch that is on while its branch is off and pulls the node to an off level: VSPOFF, about 0.4 V above VBP, and VSNOFF, about 0.3 V below VBN, each from a low-threshold follower on the gate line with 1 pF. Both edges of a switched node are then fast, each mirror gate line carries an antiphase copy of its source and switch whose kick cancels the main one within the edge, and the charge of the switched node goes to the clamp instead of OUT. Boost capacitors from UP to the UP cascode node XP and from DNB to the DN cascode node XN return at each edge the charge that the cascode node needs to swing between its cut-off and its on level, so that both branches reach 95 % of their current within a few nanoseconds and lose about the same charge. Part of the XP boost (XC11) is driven through a NOR gate with CAL, so it is off during calibration, where the 100 ns forced pulses need no boost and a full boost would unbalance them at the fast corner.
 
-The cascode biases VCP and VCN come from diodes with the length and finger width of their cascodes, so they track the cascodes over process, and every source and cascode keeps at least 40 mV above Vdsat at both window edges. The trim DAC slices are unit fingers of the UP source array. They conduct all the time and are steered into the UP branch while UP is on and into the UP copy while UP is off, so their source nodes never move and add no charge after the pulse. A half-LSB slice of two unit fingers in series adds to UP in operation and is off while CAL is high, so a bit is kept while I_UP - I_DN is below half an LSB and the search ends on the nearest code.
+The charge compensator (comp_charge) senses OUT with a long NMOS in triode, whose drain a cascode on VCN holds near 0.15 V, so its current grows linearly with OUT. The current is mirrored into the UP branch at 1/12 by identical 0.5/2 um fingers, so UP holds as OUT rises and the UP cascode loses headroom. The discharge compensator (comp_discharge) steers a PMOS with OUT and tops up DN at low OUT through a mirror of 1/62 in the same fingers. Each compensator output has its own source switch and joins its branch at the cascode source node, and every mirror reference carries an always-on replica of its source switch. comp_discharge's mirror node carries a 2 pF capacitor, and in the drawn core supply tracks separate the switch lines from the bias nodes, so that no switching edge moves a bias.
+
+The cascode biases VCP and VCN come from diodes, the VCP diode 2.5/0.5 um so that the 0.25 um UP cascode keeps its headroom at 125 C, and every source and cascode keeps at least 40 mV above Vdsat at both window edges. The trim DAC slices are unit fingers of the UP source array. They conduct all the time and are steered into the UP branch while UP is on and into the UP copy while UP is off, so their source nodes never move and add no charge after the pulse. A half-LSB slice of two unit fingers in series adds to UP in operation and is off while CAL is high, so a bit is kept while I_UP - I_DN is below half an LSB and the search ends on the nearest code.
 
 Releasing RSTN starts the calibration. ledtrim_cal holds the PFD in reset, puts OUT on the 2 pF capacitor Ccal and searches the trim code from the MSB down, six REF cycles a bit:
 
@@ -108,7 +110,7 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | Block | Kind | Function |
 |---|---|---|
 | pfd | xschem | TSPC PFD with delayed reset, PUMP forcing gate, switch drivers |
-| cp_core | xschem | bias mirrors from IREF, cascoded source-switched UP and DN branches, antiphase copies |
+| cp_core | xschem | bias mirrors from IREF, cascoded source-switched UP and DN branches, antiphase copies, clamps of the switched nodes and their followers, boost capacitors on XP and XN and the CAL gate of the XP boost |
 | trim_dac | xschem | four binary UP slices of 0.3 uA steered between the UP branch and its copy, the half-LSB slice that is off in calibration |
 | comp_charge, comp_discharge | xschem | control-voltage compensators, the charge compensator's sensor in triode behind a cascode |
 | comparator | xschem | StrongARM latch and NOR latch, clocked by STROBE |
@@ -134,6 +136,8 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | forced_pulse | four forced calibration pulses on Ccal against the DC mismatch, at the best code and at codes 0, 8 and 15 with VCAL held near VHALF |
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
 | pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
+| turn_on | each branch of the extracted core switched on alone after at least 200 ns off, OUT held at VDD/2: time from the pin edge to the last exit from 95 to 105 % of the settled current, the current at 1 to 10 ns and the charge lost at turn-on (Gear integration, because the trapezoidal rule made the current of the ideal OUT source ring) |
+| lock | pfd, extracted core, cal_route with S1 closed, loop_filter and the VCO's varactor at the best code: DIV's delay searched by secant steps on the net charge per cycle (OUT held at VDD/2) until it is within 1 fC, then a transient of the loaded filter whose 5 MHz ripple on VCTRL gives the reference spur, the on-times in lock, and .noise of the core split into flicker and white parts for the in-band noise estimate |
 | cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
 | phase (model) | the pump model's parameters from runs of the same circuit at the same corner (DC sweep, zero-phase cycles, on-times at the pins, forced pulses), then the model in Icarus through the phase schedule against the transistors |
 | loop | the loop filter and the capacitance at VCTRL measured at the corner, the pump model's parameters as in phase, six fractional words on the behavioural loop, the worst word again with an ideal pump, with the mismatch doubled and at the window edges |
