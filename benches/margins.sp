@@ -75,6 +75,7 @@ let sense_low = 0
 let sense_high = 0
 let sense_current_low = 0
 let sense_current_high = 0
+let comp_currents = vector(8)
 let drop_dn_switch_low = 0
 let drop_up_switch_low = 0
 let drop_dn_switch_high = 0
@@ -116,6 +117,10 @@ let margins[2] = 1e3 * (abs(@m.xcore.xpump.xm17.msky130_fd_pr__pfet_01v8[vds]) -
 let margins[3] = 1e3 * (abs(@m.xcore.xpump.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xpump.xm18.msky130_fd_pr__pfet_01v8[vdsat]))
 let sense_low = 1e3 * (@m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let sense_current_low = 1e6 * @m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[id]
+let comp_currents[0] = 1e6 * abs(@m.xcore.xcharge.xm3.msky130_fd_pr__pfet_01v8[id])
+let comp_currents[1] = 1e6 * abs(@m.xcore.xcharge.xm5.msky130_fd_pr__pfet_01v8[id])
+let comp_currents[2] = 1e6 * abs(@m.xcore.xdischarge.xm2.msky130_fd_pr__nfet_01v8[id])
+let comp_currents[3] = 1e6 * abs(@m.xcore.xdischarge.xm4.msky130_fd_pr__nfet_01v8[id])
 let drop_dn_switch_low = 1e3 * v(xcore.xpump.sn)
 let drop_up_switch_low = 1e3 * (v(vdd) - v(xcore.xpump.sp))
 
@@ -129,6 +134,10 @@ let margins[6] = 1e3 * (abs(@m.xcore.xpump.xm17.msky130_fd_pr__pfet_01v8[vds]) -
 let margins[7] = 1e3 * (abs(@m.xcore.xpump.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xpump.xm18.msky130_fd_pr__pfet_01v8[vdsat]))
 let sense_high = 1e3 * (@m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let sense_current_high = 1e6 * @m.xcore.xcharge.xm1.msky130_fd_pr__nfet_01v8[id]
+let comp_currents[4] = 1e6 * abs(@m.xcore.xcharge.xm3.msky130_fd_pr__pfet_01v8[id])
+let comp_currents[5] = 1e6 * abs(@m.xcore.xcharge.xm5.msky130_fd_pr__pfet_01v8[id])
+let comp_currents[6] = 1e6 * abs(@m.xcore.xdischarge.xm2.msky130_fd_pr__nfet_01v8[id])
+let comp_currents[7] = 1e6 * abs(@m.xcore.xdischarge.xm4.msky130_fd_pr__nfet_01v8[id])
 let drop_dn_switch_high = 1e3 * v(xcore.xpump.sn)
 let drop_up_switch_high = 1e3 * (v(vdd) - v(xcore.xpump.sp))
 let smallest = vecmin(margins)
@@ -160,6 +169,28 @@ echo "sense_triode_low_mv = $&sense_low"
 echo "sense_triode_high_mv = $&sense_high"
 echo "sense_current_low_ua = $&sense_current_low"
 echo "sense_current_high_ua = $&sense_current_high"
+
+* compensator mirrors at both edges, against the finger ratios of 1/12 and 1/62
+let value = comp_currents[0]
+echo "charge_reference_low_ua = $&value"
+let value = comp_currents[1]
+echo "charge_output_low_ua = $&value"
+let value = comp_currents[4]
+echo "charge_reference_high_ua = $&value"
+let value = comp_currents[5]
+echo "charge_output_high_ua = $&value"
+let value = comp_currents[5] / comp_currents[4] * 12
+echo "charge_ratio_high_of_stated = $&value"
+let value = comp_currents[2]
+echo "discharge_reference_low_ua = $&value"
+let value = comp_currents[3]
+echo "discharge_output_low_ua = $&value"
+let value = comp_currents[3] / comp_currents[2] * 62
+echo "discharge_ratio_low_of_stated = $&value"
+let value = comp_currents[6]
+echo "discharge_reference_high_ua = $&value"
+let value = comp_currents[7]
+echo "discharge_output_high_ua = $&value"
 
 * spread of I_UP - I_DN over the window, with and without the compensators
 let edge = vhigh + 1e-4

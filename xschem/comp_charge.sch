@@ -98,7 +98,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=S}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=XP}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
-T {output, one unit finger, 1/12 of the sense current} 1660 -60 0 0 0.2 0.2 {}
+T {output, one unit finger, 1/12 by fingers, 1/12.5 at VDD - 0.4 V (bench margins)} 1660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6
 L=0.5
 W=3

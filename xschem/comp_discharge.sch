@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=XN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=G}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=S}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {output, one unit finger, 1/62 of the sense current} 1260 -60 0 0 0.2 0.2 {}
+T {output, one unit finger, 1/62 by fingers, about 1/74 at OUT = 0.4 V because its drain sits on XN (bench margins)} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5
 L=0.15
 W=0.42
