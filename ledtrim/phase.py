@@ -10,17 +10,17 @@ import numpy
 from ledtrim.measure import MeasureError, figures, integrate
 
 # Schedule
-# With the clamped branches the zero-phase charge of the extracted core moves by 0.0001 fC from the
-# ninth cycle to the tenth, and the clean-cycle line takes out a slower drift.
+# With the clamped branches the zero-phase charge of the extracted core still bends over the first
+# eight cycles at fs, which the clean-cycle line can't take out (repeat 0.012 fC), so it settles 14.
 PERIOD = 200e-9
 EDGE = 100e-12
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 14
 MAGNITUDES = (20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9)
 
 # Zero cycles after each magnitude
-# The carry-over after +5 ns is -0.23 fC in the next cycle and -0.006 fC in the one after, and it
-# scales with the error, so one carry cycle before the clean cycle serves up to 2 ns and 5 ns gets two.
-TRAILS = (2, 2, 2, 2, 2, 2, 2, 3)
+# The carry-over after -5 ns is 0.088 fC in the next cycle and 0.006 fC in the one after at fs, and it
+# scales with the error, so one carry cycle serves up to 200 ps, two up to 2 ns and 5 ns gets three.
+TRAILS = (2, 2, 2, 2, 3, 3, 3, 4)
 QUIET_CYCLES = 1
 CARRY_FIGURE = 5e-9
 

@@ -53,7 +53,7 @@ def test_trails_grow_with_the_error():
     clean = phase.clean_cycles(phases)
     for value, index in after.items():
         following = min(cycle for cycle in clean if cycle > index)
-        assert following - index == (2 if abs(value) < 1e-9 else 3)
+        assert following - index == (2 if abs(value) < 1e-9 else 4)
     with pytest.raises(MeasureError):
         phase.schedule(trails=(2, 2))
 

@@ -128,14 +128,14 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | Bench | What it measures |
 |---|---|
 | pump_dc | UP, DN and net current of the extracted core with VCTRL held from 0.4 V to VDD - 0.4 V in 20 mV steps, best code at VDD/2, DAC LSB and span, the half-LSB slice; a mismatch sample stops after the code search and the current at VDD/2 |
-| margins | the core built from its schematic leaves: Vds - Vdsat of every source and cascode at both edges, the charge compensator's sensor region, the spread of I_UP - I_DN with and without the compensators |
+| margins | the core built from its schematic leaves: Vds - Vdsat of every source and cascode at both edges, the charge compensator's sensor region, both compensators' reference and output currents at both edges with the measured ratio against the finger ratio, the spread of I_UP - I_DN with and without the compensators |
 | s1 | S1 on-resistance over the window and its leakage with S1 open |
 | core_dc | the extracted core alone, in `signoff/ledtrim_core.toml` |
 | phase | charge per cycle of pfd and core with OUT held at VDD/2, from 20 ps to 5 ns of either sign in one transient |
 | top | ledtrim_analog with ledtrim_cal through d_cosim from reset: calibration, VCTRL brought to VDD/2, 8 cycles at +2 ns and 8 at -2 ns, power over 10 locked cycles, the window at the calibrated code |
 | forced_pulse | four forced calibration pulses on Ccal against the DC mismatch, at the best code and at codes 0, 8 and 15 with VCAL held near VHALF |
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
-| pfd, comparator | reset pulse, skew and hold of the PFD; comparator offset and decision time |
+| pfd, comparator | reset pulse (the longer zero-phase on-time of UPB and DN at the pins), skews of each branch against its copy, and hold of the PFD; comparator offset and decision time |
 | turn_on | each branch of the extracted core switched on alone after at least 200 ns off, OUT held at VDD/2: time from the pin edge to the last exit from 95 to 105 % of the settled current, the current at 1 to 10 ns and the charge lost at turn-on (Gear integration, because the trapezoidal rule made the current of the ideal OUT source ring) |
 | lock | pfd, extracted core, cal_route with S1 closed, loop_filter and the VCO's varactor at the best code: DIV's delay searched by secant steps on the net charge per cycle (OUT held at VDD/2) until it is within 1 fC, then a transient of the loaded filter whose 5 MHz ripple on VCTRL gives the reference spur, the on-times in lock, and .noise of the core split into flicker and white parts for the in-band noise estimate |
 | cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
@@ -164,4 +164,4 @@ Design failures met on the way are noted in `doc/failures/`, and the review of t
 | `runs/` | recorded runs outside CI: crossed corners, calibration at mismatch seeds, best codes of the mismatch run |
 | `tests/` | measurement tests, the logic testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (`ledtrim.toml` for every row, `ledtrim_core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | datasheet, model and loop, design review table, layout, crossed corners and design failure notes |
+| `doc/` | datasheet, model and loop, design review table, the plan of the fast branches, layout, crossed corners and design failure notes |
