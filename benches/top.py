@@ -156,7 +156,9 @@ def vctrl_capacitance(corner, folder):
                "echo \"vctrl_pf = $&capacitance\"", ".endc", ".end"]
     deck = "* capacitance at VCTRL\n" + corner.preamble() + "\n".join(lines + control) + "\n"
     found, _ = spice.run(folder, "vctrl_capacitance", deck)
-    if not 1e-12 < found.get("vctrl_pf", 0) * 1e-12 < 5e-12:
+    # C2 is 0.12 pF and the varactor about 0.8 pF at slow, so the node reads just under 1 pF with the
+    # clamped core; the range only catches a garbled or missing figure
+    if not 0.5e-12 < found.get("vctrl_pf", 0) * 1e-12 < 5e-12:
         raise MeasureError(f"capacitance at VCTRL out of range: {found.get('vctrl_pf')} pF")
     return found["vctrl_pf"] * 1e-12
 

@@ -6,7 +6,7 @@ Ledtrim is a phase-frequency detector and charge pump with its own loop filter, 
 Operation
 ---------
 
-After reset is released, ledtrim_cal holds the detector off, switches the pump output onto a 2 pF capacitor precharged to VDD/2 and searches the trim code from the MSB down. For each bit it turns UP and DN on together for four half periods and reads the capacitor against VDD/2. The search takes 27 reference cycles, then the code is held, the pump is switched onto the loop filter and DONE rises. In lock the pump conducts for the detector's reset pulse (28 ns at tt, 24 to 39 ns over the corners) and the static phase offset, and it has no dead zone.
+After reset is released, ledtrim_cal holds the detector off, switches the pump output onto a 2 pF capacitor precharged to VDD/2 and searches the trim code from the MSB down. For each bit it turns UP and DN on together for four half periods and reads the capacitor against VDD/2. The search takes 27 reference cycles, then the code is held, the pump is switched onto the loop filter and DONE rises. In lock the pump conducts for the detector's reset pulse (4.1 ns at tt, 3.4 to 5.8 ns over the corners) and the static phase offset, and it has no dead zone.
 
 Ports
 -----
@@ -74,7 +74,7 @@ The DC rows also run at -40, 27 and 125 C at every corner, and the matching rows
 Results
 -------
 
-The table holds every row of the specification and the project's own rows, as the worst figure over the five corners and, where a row asks, over -40, 27 and 125 C and the 30 mismatch seeds. ``make datasheet`` writes it from the sign-off run that it names. The source column says whether a figure comes from the model, the schematic, the schematic leaves of the core or the extracted core. Three rows of the forced calibration pulses miss at fs by up to 0.023 uA. The calibrated code still lands within 1 LSB of the best code at every corner (row calibration_code), and the four recorded attempts are in ``failures/calibration-pulse-error.rst``.
+The table holds every row of the specification and the project's own rows, as the worst figure over the five corners and, where a row asks, over -40, 27 and 125 C and the 30 mismatch seeds. ``make datasheet`` writes it from the sign-off run that it names. The source column says whether a figure comes from the model, the schematic, the schematic leaves of the core or the extracted core. Three rows of the forced calibration pulses miss at fast by up to 0.084 uA against 0.05 uA. The calibrated code still lands within 1 LSB of the best code at every corner (row calibration_code), and the five recorded attempts are in ``failures/calibration-pulse-error.rst``. Rows up_turn_on and reference_spur miss too, each with three recorded attempts (``failures/extracted-xp-turn-on.rst`` and ``failures/lock-spur.rst``).
 
 .. include:: results.rst
 
@@ -106,7 +106,7 @@ The plots are made by ``make datasheet`` from the figures and waveforms of the s
 Loop and noise
 --------------
 
-The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit 64f4d49).
+The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit 0689c62).
 
 .. list-table::
    :header-rows: 1
@@ -119,87 +119,83 @@ The loop figures come from the behavioural loop on the pump model, with the mode
      - fs
    * - R1 (kohm)
      - 200
-     - 214
+     - not run
      - 187
      - 212
      - 212
    * - capacitance at VCTRL (pF)
-     - 1.54
-     - 1.19
-     - 1.58
-     - 1.46
-     - 1.57
+     - 1.33
+     - not run
+     - 1.36
+     - 1.24
+     - 1.35
    * - crossing at N = 490 (kHz)
-     - 152
-     - 162
-     - 146
-     - 160
-     - 158
+     - 155
+     - not run
+     - 150
+     - 165
+     - 161
    * - phase margin (degrees)
-     - 60.1
-     - 64.7
-     - 57.9
-     - 60.7
-     - 59.7
+     - 62.1
+     - not run
+     - 59.8
+     - 62.9
+     - 61.8
    * - phase error in lock (ps, REF leading)
-     - 512
-     - 453
-     - 979
-     - 637
-     - 721
+     - 75
+     - not run
+     - 256
+     - 218
+     - 385
    * - worst fractional spur, model pump (dBc)
-     - -48.6
-     - -47.2
-     - -48.6
-     - -48.8
-     - -49.3
+     - -39.6
+     - not run
+     - -42.6
+     - -42.4
+     - -45.1
    * - the same word, ideal pump (dBc)
-     - -48.5
-     - -47.1
-     - -48.4
-     - -48.7
-     - -49.2
+     - -69.8
+     - not run
+     - -69.5
+     - -69.9
+     - -69.8
    * - the same word, mismatch doubled (dBc)
-     - -48.7
-     - -47.3
-     - -48.6
-     - -48.7
-     - -49.3
+     - -39.7
+     - not run
+     - -42.5
+     - -42.4
+     - -45.3
    * - the same word, VCTRL 0.25 V off VDD/2 (dBc)
-     - -48.6
-     - -47.1
-     - -48.6
-     - -48.8
-     - -49.3
+     - -39.6
+     - not run
+     - -42.5
+     - -42.1
+     - -44.7
    * - folded noise, 1 to 20 kHz, against the ideal pump (dB)
-     - 28.7
-     - 32.5
-     - 6.5
-     - 19.8
-     - 11.5
-   * - reference spur at 5 MHz, estimate (dBc)
-     - -16.3
-     - -12.6
-     - -18.7
-     - -13.7
-     - -15.8
+     - 33.4
+     - not run
+     - 34.6
+     - 35.3
+     - 35.0
+   * - reference spur at 5 MHz, estimate from one zero-phase cycle (dBc)
+     - -34.1
+     - not run
+     - -36.8
+     - -30.6
+     - -34.5
 
-The worst word at every corner is N = 492.13 (a fraction of 136,320 in 2^20), whose worst tone lies at 1756 kHz. It reads the same within 0.3 dB with an ideal pump and with the mismatch doubled, so the pump causes none of it. The modulator's own sequence carries it: the open-loop phase of the 20-bit MASH 1-1-1 at this word, with its first accumulator started at 1, holds a tone at 1756 kHz about 10 dB over the noise around it. The stretch limit of -53 dBc is missed by 4 to 6 dB at every corner.
+At slow the loop bench of that run stopped at a range check of the capacitance at VCTRL, which read 0.97 pF against the 1 pF that the check assumed; the check now admits 0.5 to 5 pF. The rows with the ideal pump and with the mismatch doubled show how much of the worst spur the pump causes; the spur finder still reads the highest lobe of the spectrum, and one that tells a tone from shaped noise is still to come. With the short reset pulse the loop now locks within about a quarter of a nanosecond of zero phase, where the PFD's on-time shift bends the charge curve, so the modulator carries the pump across zero phase in almost every cycle. The folded noise and the fractional spurs in this table are therefore worse than with the earlier long reset pulse, which held the lock point 0.45 to 0.98 ns away. An offset that keeps the lock point away from zero phase is the cure, and the stretch limit of -53 dBc stays missed.
 
-The folded noise is large because the loop locks where the pump's static offset is balanced, 0.45 to 0.98 ns from zero phase, and the modulator moves the divider's edge by up to 0.8 ns either way (1.96 VCO cycles at this word), which carries the pump across zero phase, where the PFD's on-time shift bends the charge curve by about 3 %.
+The loop bench's reference-spur figure is an estimate from the 5 MHz part of one zero-phase cycle of the transistor current through the filter's impedance, kept for comparison with earlier runs. The figure that the design is judged by is the lock bench's transient (next section).
 
-The reference spur is an estimate from the 5 MHz part of the zero-phase transistor current of one cycle (the UP branch turns on more slowly than DN, so the cycle's current swings by about 15 uA for a few nanoseconds) through the filter's impedance. The loop model, which steps once per reference cycle, can't show it. With 1.54 pF at VCTRL the second-order filter leaves it at -13 to -19 dBc, so the synthesizer needs a further pole between VCTRL and the VCO.
+In lock
+~~~~~~~
 
-Pump noise
-~~~~~~~~~~
+The switched branches turn on within a few nanoseconds because every switched node is clamped to an off level while its branch is off and the cascode nodes get a boost from the switch drives, so the detector's reset pulse is short and the pump conducts for about 2 to 3 % of each period. Bench turn_on switches each branch of the extracted core on alone after at least 200 ns off with OUT held at VDD/2, and bench lock runs the pfd, the extracted core, cal_route with S1 closed, the loop filter and the varactor at the lock point. The lock point is the DIV delay at which the net charge per cycle is within 1 fC of zero, found by secant steps on transients with OUT held at VDD/2, and the reference spur is 20 log(K_VCO V1 / (2 f_REF)) at 100 MHz/V from the 5 MHz ripple V1 on VCTRL in a transient of the loaded filter at that delay. The in-band noise is an estimate, because ngspice has no periodic noise analysis: the output current noise of the core with both branches on (.noise at VDD/2), its white part scaled by the conducting fraction d measured in lock and its flicker part by d squared, referred to the VCO as
 
-Bench pump_noise runs .noise on the extracted core with UP and DN on and OUT held at VDD/2. ngspice has no periodic noise analysis and its devices are silent in transient, so the pump's share of the in-band phase noise is an estimate: the output current noise density i_n of the bench, scaled by the fraction d of the period in which the pump conducts in lock (the reset pulse W0 and the phase error in lock), and referred to the VCO as
+    L = 10 log( (2 pi N)^2 (d S_white + d^2 S_flicker) / (2 I^2) )
 
-    L = 10 log( (2 pi N i_n)^2 d / (2 I^2) )
-
-with N = 490 and I the model's pump gain. The core's bias comes from IREF through mirrors and holds no poly resistor, and the same run checks that a lone res_high_po makes its 4kTR of noise, so that the resistors of VHALF and the loop filter are known to be noisy in ngspice.
-
-The table gives the figures of bench pump_noise (extracted core, .noise) with d from the reset pulse of the phase bench's parameter runs and the phase error in lock of bench loop, both of the same corner in the CI run of commit 64f4d49. L is the estimate at 2.45 GHz (N = 490).
+with N = 490 and I = 25 uA. Every figure below is from the CI run of commit 0689c62 (extracted core); the turn-on and reset-pulse figures and the ripple come from transients, the noise from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -210,53 +206,96 @@ The table gives the figures of bench pump_noise (extracted core, .noise) with d 
      - fast
      - sf
      - fs
-   * - i_n at 1 kHz (pA/rtHz)
-     - 68.0
-     - 74.1
-     - 61.3
-     - 59.3
-     - 60.4
-   * - i_n at 10 kHz (pA/rtHz)
-     - 26.2
-     - 28.4
-     - 23.7
-     - 23.0
-     - 23.4
-   * - i_n at 100 kHz (pA/rtHz)
-     - 11.2
-     - 11.8
-     - 10.6
-     - 10.3
-     - 10.4
-   * - i_n at 1 MHz (pA/rtHz)
-     - 6.8
-     - 6.6
-     - 7.0
-     - 6.8
-     - 6.9
-   * - conducting fraction d
-     - 0.143
-     - 0.201
-     - 0.123
-     - 0.198
-     - 0.182
-   * - L at 10 kHz (dBc/Hz)
-     - -61.4
-     - -59.0
-     - -63.0
-     - -61.1
-     - -61.3
-   * - L at 100 kHz (dBc/Hz)
-     - -68.8
-     - -66.7
-     - -70.0
-     - -68.1
-     - -68.3
-   * - lone res_high_po against 4kTR
-     - 1.0000
-     - 1.0000
-     - 1.0000
-     - 1.0000
-     - 1.0000
+   * - UP turn-on to 95 % (ns)
+     - 4.52
+     - 4.27
+     - 4.17
+     - 5.19
+     - 4.46
+   * - DN turn-on to 95 % (ns)
+     - 1.74
+     - 1.64
+     - 2.10
+     - 2.20
+     - 2.43
+   * - UP charge lost at turn-on (fC)
+     - 67.5
+     - 61.4
+     - 53.1
+     - 72.5
+     - 57.6
+   * - DN charge lost at turn-on (fC)
+     - 30.4
+     - 26.8
+     - 38.7
+     - 39.1
+     - 43.7
+   * - reset pulse, zero-phase on-time (ns)
+     - 4.05
+     - 5.83
+     - 3.40
+     - 5.48
+     - 5.15
+   * - UP copy against UPB edge (ps)
+     - -4
+     - -12
+     - -17
+     - -12
+     - -23
+   * - DN copy against DN edge (ps)
+     - 32
+     - 45
+     - 27
+     - 32
+     - 53
+   * - lock point, DIV lagging REF (ps)
+     - 69
+     - 100
+     - 251
+     - 206
+     - 378
+   * - net charge per cycle at the lock point (fC)
+     - 0.041
+     - 0.056
+     - 0.025
+     - 0.073
+     - 0.028
+   * - conducting fraction d in lock
+     - 0.0201
+     - 0.0290
+     - 0.0174
+     - 0.0275
+     - 0.0262
+   * - 5 MHz ripple on VCTRL (uV)
+     - 1597
+     - 2383
+     - 912
+     - 2146
+     - 1144
+   * - reference spur, transient (dBc)
+     - -35.9
+     - -32.5
+     - -40.8
+     - -33.4
+     - -38.8
+   * - white output noise at 100 kHz (pA/rtHz)
+     - 5.72
+     - 5.24
+     - 6.14
+     - 6.00
+     - 6.04
+   * - flicker output noise at 100 kHz (pA/rtHz)
+     - 9.70
+     - 10.52
+     - 8.78
+     - 8.48
+     - 8.55
+   * - pump's in-band noise at 100 kHz, estimate (dBc/Hz)
+     - -82.8
+     - -81.7
+     - -82.9
+     - -81.0
+     - -81.2
 
-The noise density falls by a factor of about 2.5 a decade up to 100 kHz, close to flicker noise, and flattens above 1 MHz. The long reset pulse, which settles both branches and removes the dead zone, makes the pump conduct for 12 to 20 % of the period, so it adds 8 to 10 dB over a pump that conducts for 2 % of it.
+
+The reference spur misses the -45 dBc of the design at every corner. Its source is no longer the turn-on, which is matched within a few femtocoulombs, but the tails of the two cascode nodes after the pulse, which decay as the logarithm of time and leave a current that spreads over the whole period. The boost capacitors cut those tails, and with a larger UP boost (62 fF) the spur reached -45 to -61 dBc at four corners, but that boost unbalanced the forced calibration pulses at the fast corner (``failures/lock-spur.rst``). A second-order filter with a further pole can't remove a 5 MHz spur 40 dB down without a pole below the loop bandwidth, so the spur must be fixed in the pump, not in the filter.

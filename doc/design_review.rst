@@ -275,49 +275,49 @@ The drawn core was run in lock and read as netlists, layout script and waveforms
      - high
      - Clamps on the switched nodes, so that the copy cancels the gate kick in time; short cascodes; boost capacitors on XP and XN; local straps in the redrawn core.
      - Bench turn_on, rows up_turn_on and dn_turn_on (at most 4 ns); pfd prints the copy skews.
-     - CI_TURN_ON
+     - turn_on (CI run): UP 4.52 ns at tt, 4.27 at slow, 4.17 at fast, 5.19 at sf and 4.46 at fs, so up_turn_on stays open (``failures/extracted-xp-turn-on.rst``); DN 1.74 to 2.43 ns, met. The copies switch within -4 ps (UP) and 32 ps (DN) of their branches at tt (pfd).
    * - 36
      - The reset pulse was 28 ns at tt (24 to 39 ns), so the pump conducted 14 to 20 % of every period in lock.
      - high
      - Reset-delay inverters of L = 1.35 um in place of 4 um.
      - Bench pfd, row reset_pulse (at most 6 ns); phase, row charge_linearity.
-     - CI_RESET
+     - pfd (CI run): 4.05 ns at tt, 3.40 at fast and 5.83 at slow, met. phase (CI run): linearity 4.79 % at tt and 5.81 % at slow.
    * - 37
      - The reference spur was about -17 dBc: a -66/+55 fC dipole across the reset pulse and UP's tail into 20.6 kohm at 5 MHz. A further pole can't close 40 dB at 5 MHz.
      - high
      - The dipole is removed at its source: clamps end the source tails, and the boost capacitors shorten the cascode tails and balance the turn-on of the two branches. The datasheet no longer leaves the spur to a further pole.
      - Bench lock, row reference_spur (at most -45 dBc), with its lock point found by a search of DIV's delay on net charge.
-     - CI_SPUR
+     - lock (CI run): -35.9 dBc at tt, -32.5 at slow, -40.8 at fast, -33.4 at sf and -38.8 at fs, so the row stays open with three attempts (``failures/lock-spur.rst``); lock at 69 ps at tt.
    * - 38
      - The pump's in-band noise estimate was -68.8 dBc/Hz at 100 kHz, with flicker scaled by the conducting fraction d instead of d squared.
      - medium
      - White noise is scaled by d and flicker by d squared, with d measured in lock. With d near 0.02 the reference legs need no filter.
      - Bench lock, row pump_inband_noise (at most -80 dBc/Hz).
-     - CI_NOISE
+     - lock (CI run, .noise estimate): -82.8 dBc/Hz at tt and -81.0 at sf, with d of 0.020 to 0.029, met.
    * - 39
      - The four-pulse calibration error missed at fs (0.073 uA) after four attempts, from 337 and 151 fF of wiring on SP and SN.
      - medium
      - Clamped switched nodes, short straps, and a boost on XP that is partly switched off while CAL is high.
      - Bench forced_pulse, rows calibration_pulse_error and codes 0, 8 and 15.
-     - CI_PULSE
+     - forced_pulse (CI run): at the best code 0.005 uA at tt, 0.020 at slow, 0.013 at sf and 0.013 at fs, but 0.066 uA at fast; code 0 0.050 uA at fast, met. The fifth attempt is recorded in ``failures/calibration-pulse-error.rst``.
    * - 40
      - The compensators' mirror ratios differed from their comments (1/11.5 measured against 1/68 stated for comp_charge, 1/62 against 1/48 for comp_discharge), because reference and output used fingers of different widths.
      - medium
      - Both mirrors are built of identical 0.5/2 um fingers, 12 to 1 and 62 to 1, and the comments give those ratios.
      - Bench margins prints the compensator currents.
-     - CI_COMP
+     - margins (CI run, schematic leaves, tt, 27 C): comp_charge 0.073 uA out of 0.911 uA at VDD - 0.4 V; comp_discharge 0.047 uA out of 3.266 uA at 0.4 V.
    * - 41
      - The layout script was 701 lines of general dealer and channel router, with 10 pF of wiring in a 325 x 317 um cell and no dummy rows above and below the PMOS array.
      - medium
      - A script for this core: rows of unit fingers in common-centroid order, dummies on four sides, switch, clamp and cascode beside each finger group, short risers for the switched and cascode nodes, MIM over the arrays.
      - signoff/ledtrim_core.toml (DRC, LVS, extraction), the wiring figure of the extraction.
-     - CI_LAYOUT
+     - ledtrim_core.toml (CI run): DRC, LVS and extraction pass; the cell is 209.2 x 222.3 um with 6,908 fF of wiring, XP 64 fF and XN 35 fF (``layout.rst``).
    * - 42
      - The antiphase copies draw 87 uW that the power budget never held (216 uW at tt).
      - low
      - The copies stay, because they cancel the gate kicks that the turn-on rows depend on; the figure is held to the specification's 360 uW.
      - Bench top, row power.
-     - CI_POWER
+     - top (CI run): 221 uW at tt.
    * - 43
      - The first plan's UP turn-on at slow was 16 to 17.6 ns (schematic, 18 pF gate lines): 92 % at 5 ns, then a creep.
      - high
@@ -335,7 +335,7 @@ The drawn core was run in lock and read as netlists, layout script and waveforms
      - high
      - The VCN diode is unchanged and the VCP diode is 2.5/0.5 um.
      - Bench margins, row stack_margin (at least 40 mV).
-     - CI_MARGIN
+     - margins (CI run): stack_margin at least 46.7 mV (slow, 27 C); the VCP diode change is in ``failures/short-cascode-headroom.rst``.
    * - 46
      - The reset pulse could not be both longer than the first plan's turn-on and at most 6 ns, and the delay chain spread 1.63 to 1.
      - medium
@@ -347,4 +347,4 @@ The drawn core was run in lock and read as netlists, layout script and waveforms
      - medium
      - Removed with the diode change of row 45.
      - Bench pump_dc, rows pump_current, dac_span and mismatch_window.
-     - CI_PUMP
+     - pump_dc (CI run): window mismatch at most 0.39 uA (fast, -40 C), met.

@@ -18,40 +18,51 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-Every figure below comes from the CI run of commit 64f4d49 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the CI run of commit 0689c62 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons and recorded attempts.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| mismatch_window | at most 0.8 uA | 0.224 uA | fast, 125 C | extracted | met |
-| mismatch_window_calibrated | at most 0.8 uA | 0.205 uA | fs | extracted, with the logic | met |
-| mismatch_trimmed_mid | at most 0.3 uA | 0.156 uA | tt, sample 7 | extracted | met |
-| mismatch_untrimmed_mid | printed (3 sigma) | -1.02 to +1.11 uA | tt, 30 seeds | extracted | printed |
-| pump_current | at most 8% | 2.5% | fast, 125 C | extracted | met |
-| charge_linearity | at most 10% | 6.0% | slow | extracted | met |
-| calibration_cycles | at most 64 | 27 | every corner | extracted, with the logic | met |
-| calibration_code | at most 1 LSB | 1 LSB | tt | extracted, with the logic | met |
-| power | at most 360 uW | 216 uW | tt | extracted, with the logic | met |
-| function_typical | at most 10% | 3.4% | tt | extracted, with the logic | met |
-| function_corners | at most 10% | 4.3% | fast | extracted, with the logic | met |
-| model_agreement | at most 5% | 4.29% (3.0 to 3.9% elsewhere) | fast | model against extracted | met |
-| fractional_spur (stretch) | at most -53 dBc | -47.2 dBc (-48.5 dBc with an ideal pump) | slow | model | missed |
-| folded_noise (stretch) | printed | 6.5 to 32.5 dB | slow | model | printed |
-| logic_bench, logic_reset | 0, 0 | 0 failures of 2096 checks, 0 unknown outputs | | logic in Icarus | met |
+| mismatch_window | at most 0.8 uA | 0.392 uA | fast, -40 C | extracted | met |
+| mismatch_trimmed_mid | at most 0.3 uA | 0.147 uA | tt, sample 4 | extracted | met |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.09 to +1.37 uA | tt, 30 seeds | extracted | printed |
+| pump_current | at most 8% | 3.1% | fast, 125 C | extracted | met |
+| charge_linearity | at most 10% | 5.8% | slow | extracted | met |
+| model_agreement | at most 5% | 4.01% (1.1 to 2.5% elsewhere) | tt | model against extracted | met |
+| power | at most 360 uW | 221 uW | tt | extracted, with the logic | met |
+| function_typical | at most 10% | 0.05% | tt | extracted, with the logic | met |
+| calibration_cycles, calibration_code, function_corners, mismatch_window_calibrated | 64, 1 LSB, 10%, 0.8 uA | met at tt, fast, sf and fs (code error 0 LSB); not measured at slow, where the top bench stopped at its range check of the capacitance at VCTRL (0.97 pF against 1 pF), since widened to 0.5 pF | slow | extracted, with the logic | not measured at slow |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic in Icarus | met |
 | logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | 0, 58.2 ns, 0.097 ns | | sky130_fd_sc_hd flow | met |
-| calibration_pulse_error (own) | at most 0.05 uA | 0.073 uA (met at the other corners) | fs | extracted | pending |
-| pulse_error_code8, _code15 (own) | at most 0.05 uA | 0.059, 0.071 uA | fs | extracted | pending |
+| up_turn_on (own) | at most 4 ns | 5.19 ns (4.17 to 5.19) | sf | extracted, transient | pending |
+| dn_turn_on (own) | at most 4 ns | 2.43 ns | fs | extracted, transient | met |
+| reset_pulse (own) | at most 6 ns | 5.83 ns (3.40 at fast) | slow | schematic, transient | met |
+| reference_spur (own) | at most -45 dBc | -32.5 dBc (-40.8 at best) | slow | extracted, transient in lock | pending |
+| pump_inband_noise (own) | at most -80 dBc/Hz | -81.0 dBc/Hz | sf | extracted, .noise estimate | met |
+| calibration_pulse_error (own) | at most 0.05 uA | 0.066 uA (0.005 to 0.020 elsewhere) | fast | extracted | pending |
+| pulse_error_code0 (own) | at most 0.05 uA | 0.0498 uA | fast | extracted | met |
+| pulse_error_code8, _code15 (own) | at most 0.05 uA | 0.065, 0.084 uA | fast | extracted | pending |
+| stack_margin (own) | at least 40 mV | 40.05 mV | slow, 125 C | schematic leaves | met |
 
-The project's own rows for the plan's budgets and the review's repairs (stack margins, DAC, S1, comparator, reference, co-simulation, forced pulses, pump noise) are all in the datasheet. The reference spur at 5 MHz, estimated from the zero-phase transistor current through the loop filter, is -12.6 to -18.7 dBc with the second-order filter, so the synthesizer needs a further pole between VCTRL and the VCO.
+The project's own rows for the plan's budgets and the review's repairs (stack margins, DAC, S1, comparator, reference, co-simulation, forced pulses, pump noise) are all in the datasheet. The reference spur is measured on transistors in lock (bench lock) and is set by the pump's cascode tails, so it must be fixed in the pump: a further pole in the filter can't take 40 dB off a 5 MHz spur without a pole below the loop bandwidth.
 
 ### Drawn core
 
 ![ledtrim_core layout](doc/img/ledtrim_core_layout.png)
 
-ledtrim_core is one Magic cell of 325 x 317 um (102,907 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 10,046 fF of wiring capacitance (figure ledtrim_core.wiring_fF of the CI run). The picture is made by `make layout-picture` from the GDS of `make layout`.
+ledtrim_core is one Magic cell of 209.2 x 222.3 um (46,511 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 6,908 fF of wiring capacitance (figure ledtrim_core.wiring_fF of the CI run), with 64 fF on XP and 35 fF on XN. The picture is made by `make layout-picture` from the GDS of `make layout`.
 
 ### CI time
 
-The CI run of commit 0fa2222, on a clean clone with an empty HOME, took 43 minutes on 8 cores (311 CPU-minutes), against the 30 minutes that CI aims at; it gave every figure exactly as the run of commit 64f4d49 that the results above cite (47 minutes, 343 CPU-minutes). The phase bench is the longest run, about 50 CPU-minutes a corner on the extracted core, of which 15 are the model's parameter runs; the loop bench repeats those parameter runs, because benches share no results.
+The CI run of commit 0689c62 on a clean clone with an empty HOME passed make test and then stopped short of green in `signoff run signoff/ledtrim.toml`: the top and loop benches at slow failed a range check of the capacitance at VCTRL (0.97 pF with the smaller core against the 1 pF that the check assumed), which now admits 0.5 to 5 pF. Every other row there was met or pending. The run of the whole configuration took about 45 minutes on 8 cores. The table gives the CPU time of the longest benches from their own logs (one ngspice thread a run); the CI time goal of 200 CPU-minutes is not met yet, because the phase bench alone takes about 30 CPU-minutes a corner.
+
+| Bench | Runs | CPU-minutes (about) | What takes the time |
+|---|---|---|---|
+| phase | 5 | 150 | the transient of 72 cycles with 2 ps steps near every edge (17.5 to 19 minutes a corner) and the model's parameter runs (about 11) |
+| loop | 5 | 45 | the model's parameter runs again, because benches share no results |
+| lock | 5 | 13 | three or four search transients and the loaded ripple transient |
+| top | 5 | 20 | calibration and locked cycles of the whole circuit with the logic |
+| the other benches and the faults | | about 40 | |
+
 
 ## Quick start
 
