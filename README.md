@@ -53,7 +53,7 @@ ledtrim_core is one Magic cell of 209.2 x 222.3 um (46,511 um2), drawn by `layou
 
 ### CI time
 
-The CI run of commit 0689c62 on a clean clone with an empty HOME passed make test and then stopped short of green in `signoff run signoff/ledtrim.toml`: the top and loop benches at slow failed a range check of the capacitance at VCTRL (0.97 pF with the smaller core against the 1 pF that the check assumed), which now admits 0.5 to 5 pF. Every other row there was met or pending. The run of the whole configuration took about 45 minutes on 8 cores. The table gives the CPU time of the longest benches from their own logs (one ngspice thread a run); the CI time goal of 200 CPU-minutes is not met yet, because the phase bench alone takes about 30 CPU-minutes a corner.
+The CI run of commit 0689c62 on a clean clone with an empty HOME passed make test and then stopped short of green in `signoff run signoff/ledtrim.toml`: the top and loop benches at slow failed a range check of the capacitance at VCTRL (0.97 pF with the smaller core against the 1 pF that the check assumed), which now admits 0.5 to 5 pF. Every other row there was met or pending, all four planted faults were caught, and signoff/ledtrim_core.toml passed. The whole run took 49.7 minutes on 8 cores and 318.7 CPU-minutes (user and system time of .ci/run under /usr/bin/time), over the 200 CPU-minutes that a 2-core machine needs to stay within CI's 120 minutes. The top bench at slow, rerun alone on the widened check, met every row (calibrated code within 1 LSB in 27 cycles, window 0.32 uA, function 1.5 %). The table gives the CPU time of the longest benches from their own logs (one ngspice thread a run).
 
 | Bench | Runs | CPU-minutes (about) | What takes the time |
 |---|---|---|---|
