@@ -31,15 +31,16 @@ set num_threads=1
 let full = 2 * half
 set hv = $&half
 
-* offset by bisection of INP - INN, one strobe each
+* offset by bisection of INP - INN, one strobe each, ten steps of the 40 mV span to 39 uV
 let low = -20e-3
 let high = 20e-3
 let step = 0
-while step lt 14
+while step lt 10
   let mid = (low + high) / 2
   alterparam vd1 = $&mid
   reset
-  tran 20p 120n
+  * only the settled decision is read, so the step may grow to 0.2 ns away from the edges
+  tran 20p 120n 0 0.2n
   meas tran cmp_end find v(cmp) at=118n
   if cmp_end gt half
     let high = mid

@@ -24,10 +24,8 @@ def clocks(delay, cycles, vdd):
     ref = [phase.PERIOD / 2 + index * phase.PERIOD for index in range(cycles)]
     div = [edge + delay for edge in ref]
     lines = [phase.format_pwl("vref_pwl", "ref_pwl", phase.clock_pwl(ref, vdd)),
-             phase.format_pwl("vdiv_pwl", "div_pwl", phase.clock_pwl(div, vdd))]
-    for name in ("ref", "div"):
-        lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
-        lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {decks.CLOCK_BUFFER}\n")
+             phase.format_pwl("vdiv_pwl", "div_pwl", phase.clock_pwl(div, vdd)),
+             decks.clock_drivers()]
     return "".join(lines), ref
 
 

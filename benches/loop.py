@@ -64,7 +64,7 @@ def main():
             raise MeasureError(f"cannot read {arguments.parameters}: {error}") from error
         source = arguments.parameters
     else:
-        found = pump_model.extract(corner, folder, best)
+        found = pump_model.shared_extract(corner, folder, best, "loop")
         pump_model.write_parameters(folder / "pump.par", found, f"the loop bench at {corner.name}")
         text = (folder / "pump.par").read_text()
         source = folder / "pump.par"

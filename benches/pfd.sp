@@ -64,13 +64,16 @@ set net0 = $&net0
 set hv = $&half
 let full = 2 * half
 set vfull = $&full
+* The lead runs end 10 ns after their last edge: REF at 20 ns, a lead of up to 5 ns, then the longer on-time
+let lead_stop = 35e-9 + on_time_ns * 1e-9
+set lead_stop = $&lead_stop
 
 * REF leading: extra UP width over the reset pulse
 foreach lead 20p 200p 2n 5n
   let edge = 20e-9 + $lead
   alterparam tdiv = $&edge
   reset
-  tran 1p 130n 0 5p
+  tran 1p $lead_stop 0 5p
   meas tran upb_f when v(upb)=$hv fall=1
   meas tran upb_r when v(upb)=$hv rise=1
   meas tran dn_r when v(dn)=$hv rise=1
@@ -89,7 +92,7 @@ foreach lead 20p 200p 2n 5n
   let edge = 20e-9 + $lead
   alterparam tref = $&edge
   reset
-  tran 1p 130n 0 5p
+  tran 1p $lead_stop 0 5p
   meas tran upb_f when v(upb)=$hv fall=1
   meas tran upb_r when v(upb)=$hv rise=1
   meas tran dn_r when v(dn)=$hv rise=1

@@ -16,9 +16,7 @@ def circuit(code):
     lines.append("vhold OUT 0 dc {vdd/2}\n")
 
     # Drive clocks through a real source and a kit clock buffer
-    for name in ("ref", "div"):
-        lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
-        lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {decks.CLOCK_BUFFER}\n")
+    lines.append(decks.clock_drivers())
 
     # Release PFD_EN through a kit buffer
     lines.append("vpfd_en_drive pfd_en_drive 0 pwl(0 0 150n 0 150.1n {vdd})\n")
@@ -45,8 +43,8 @@ def main():
     code, mismatches = decks.best_code(corner, corner.folder)
     spice.log(f"best code {code}, {mismatches[code]:.3f} uA")
 
-    # Take the model's parameters from runs of the same circuit, none at a nonzero phase error
-    parameters = pump_model.extract(corner, corner.folder, code)
+    # Take the model's parameters from runs of the same circuit, none at a nonzero phase error (shared with the loop bench)
+    parameters = pump_model.shared_extract(corner, corner.folder, code, "phase")
     pump_model.write_parameters(corner.folder / "pump.par", parameters, f"the phase bench at {corner.name}")
 
     # Build the phase schedule
@@ -61,7 +59,7 @@ def main():
 
     # Run one transient over every phase error
     control = "\n".join([
-        ".options reltol=1e-5 chgtol=1e-18",
+        f".options reltol={phase.RELTOL:g} chgtol=1e-18",
         ".control",
         "save i(vhold)",
         f"tran 10p {stop:.9e} 0 {phase.MAX_STEP:.3e}",

@@ -70,9 +70,9 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - 10
      - Resolving 10% of 0.5 fC at 20 ps needs about 1e-4 relative accuracy, which the default charge tolerance does not give.
      - medium
-     - One transient with breakpoints at every edge, steps of at most 2 ps near the edges, reltol 1e-5 and chgtol 1e-18, and a self-check on the zero-phase cycles.
+     - One transient with steps of at most 4 ps near the edges, reltol 5e-5 and chgtol 1e-18 (the model's forced-pulse runs at 3e-5), and a self-check on the zero-phase cycles.
      - Bench phase, row phase_zero_repeat (at most 0.01 fC), and the phase bench rerun with the step limit halved (``make phase-halved``).
-     - The halved run moved the net charge at +20 ps by less than 0.0001 fC and at -20 ps by 0.0008 fC, and linearity from 5.555% to 5.544%. The grid covers 0.2 ns before to 0.8 ns after each clock edge (``failures/phase-bench-runtime.rst``). phase_zero_repeat is 0.077 fC at tt and stays open (see below the table).
+     - The halved run moved the net charge at +20 ps by less than 0.0001 fC and at -20 ps by 0.0008 fC, and linearity from 5.555% to 5.544%. The grid covers 0.2 ns before to 0.8 ns after each clock edge (``failures/phase-bench-runtime.rst``). phase_zero_repeat is 0.077 fC at tt and stays open (see below the table). For the CPU budget the step limit is now 4 ps at reltol 5e-5, and every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps (development run at tt, ``failures/phase-bench-runtime.rst``).
    * - 11
      - The four drawn cells of the core are checked and extracted apart, while ledtrim_core stays SPICE. A bias line left open or two TRIM wires swapped between cells would pass every check, and the wiring between cells would be missing from the extracted rows.
      - high

@@ -30,6 +30,15 @@ def buffered(name, node, level):
             f"xbuffer_{name} {name}_drive 0 0 VDD VDD {node} {BUFFER}\n")
 
 
+def clock_drivers():
+    """REF and DIV from the PWL nodes ref_pwl and div_pwl through 50 ohm and a kit clock buffer each."""
+    lines = []
+    for name in ("ref", "div"):
+        lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
+        lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {CLOCK_BUFFER}\n")
+    return "".join(lines)
+
+
 def code_levels(code, vdd="{vdd}"):
     """Logic levels of TRIM3..TRIM0 for a code."""
     return {pin: (vdd if code >> bit & 1 else "0") for bit, pin in enumerate(TRIM)}

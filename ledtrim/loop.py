@@ -8,7 +8,7 @@ import time
 
 import numpy
 
-from ledtrim import measure, pump_model, spectrum, spice
+from ledtrim import lock, measure, pump_model, spectrum, spice
 from ledtrim.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -131,7 +131,7 @@ def reference_spur(path, r1, c1, c2):
 
     The 5 MHz component of the current through the filter impedance gives the
     VCTRL ripple V1, which frequency-modulates the VCO to a peak phase of
-    KVCO V1 / F_REF.
+    KVCO V1 / F_REF, each sideband half of that (the lock bench's spur_dbc).
     """
     table = measure.read_table(path, ["time", "i(vhold)"])
     time_points, current = table["time"], table["i(vhold)"]
@@ -143,8 +143,7 @@ def reference_spur(path, r1, c1, c2):
     sine = measure.integrate(time_points, current * numpy.sin(omega * time_points), start, stop)
     amplitude = 2 / PERIOD * math.hypot(cosine, sine)
     ripple = amplitude * abs(filter_impedance(F_REF, r1, c1, c2))
-    beta = KVCO * ripple / F_REF
-    return spectrum.dbc(beta ** 2 / 2), amplitude, ripple
+    return lock.spur_dbc(ripple, KVCO, F_REF), amplitude, ripple
 
 
 def fractional_frequencies(fraction, count=HARMONICS):

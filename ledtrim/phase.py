@@ -25,10 +25,14 @@ QUIET_CYCLES = 1
 CARRY_FIGURE = 5e-9
 
 # Time steps
-GRID_STEP = 2e-12
+# At reltol 5e-5 and 4 ps the transient at tt takes 8 minutes instead of 19 at 1e-5 and 2 ps, and its
+# charges moved by at most 0.001 fC. At 1e-4 they scattered by up to 0.006 fC at 20 ps.
+RELTOL = 5e-5
+GRID_STEP = 4e-12
 GRID_BEFORE = 0.1e-9
 GRID_AFTER = 0.8e-9
 PACER_TURNS = 0.053
+PACER_RELTOL = 1e-5
 MAX_STEP = 2e-9
 HALVED_LIMIT = 0.01e-15
 
@@ -76,12 +80,14 @@ def windows(ref, div, before=GRID_BEFORE, after=GRID_AFTER):
     return [tuple(span) for span in merged]
 
 
-def pacer(spans, step=GRID_STEP):
+def pacer(spans, step=GRID_STEP, reltol=RELTOL):
     """Deck lines of a detached pacer that holds the time step near step inside the spans.
 
     Two capacitors on 1 V +/- 0.5 V sinusoids in quadrature, gated on only
     inside the spans, leave the truncation-error control steps of about 0.65
-    to 0.9 step. A grid of PWL corners would force the same limit but costs
+    to 0.9 step. The turns of the sinusoids in one step that do so are
+    PACER_TURNS at PACER_RELTOL and grow with the cube root of reltol, as the
+    trapezoidal rule's error grows with the cube of the step (0.114 at 1e-4). A grid of PWL corners would force the same limit but costs
     about five time points per grid step, because every breakpoint cuts the
     next step to a tenth of the gap. The gate opens 10 ps early so that the
     step is already short where a span begins. The bench still checks every
@@ -92,7 +98,7 @@ def pacer(spans, step=GRID_STEP):
     gate = [(0.0, 0.0)]
     for start, stop in spans:
         gate += [(start - 12e-12, 0.0), (start - 10e-12, 1.0), (stop, 1.0), (stop + 2e-12, 0.0)]
-    omega = 2 * math.pi * PACER_TURNS / step
+    omega = 2 * math.pi * PACER_TURNS * (reltol / PACER_RELTOL) ** (1 / 3) / step
     return (format_pwl("vpacer_gate", "pacer_gate", gate)
             + f"bpacer_sin pacer_sin 0 v = 1 + 0.5 * v(pacer_gate) * sin({omega:.9e} * time)\n"
             + "cpacer_sin pacer_sin 0 1p\n"

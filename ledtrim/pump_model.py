@@ -1,7 +1,11 @@
 """Parameters of the real-number pump model"""
 
+import fcntl
+import hashlib
+import json
 import math
 import pathlib
+import shutil
 import subprocess
 
 import numpy
@@ -12,6 +16,9 @@ from ledtrim.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "ledtrim_pump.sv"
 PHASE_BENCH = ROOT / "benches" / "phase_model.sv"
+SHARED = ROOT / "build" / "pump_model"
+KEY_SOURCES = [ROOT / "ledtrim" / name for name in ("pump_model.py", "decks.py", "phase.py", "spice.py", "measure.py")]
+RUN_FILES = ("model_dc", "model_zero", "model_transfer", "model_up", "model_dn")
 
 PERIOD = 200e-9
 EDGE = 100e-12
@@ -21,6 +28,10 @@ ZERO_CYCLES = 6
 SETTLE_PULSES = 3
 TRANSFER_SETTLE = 4
 PARAMETER_STEP = 5e-12
+# Against reltol 1e-5, at tt: the forced UP run's cycle charges moved by up to 0.04 fC at 1e-4 but by at most
+# 0.002 fC at 3e-5, in half the time of 1e-5. The zero-phase and transfer runs read times and take the phase
+# bench's reltol, which moved the on-times by at most 0.07 ps.
+FORCED_RELTOL = 3e-5
 TRANSFER_ERRORS = (30e-12, -30e-12, 300e-12, -300e-12, 3e-9, -3e-9)
 TRANSFER_TIME_CONSTANTS = numpy.geomspace(2e-12, 2e-9, 1200)
 EXTRA_WIDTHS = (0.1e-9, 0.5e-9, 2e-9, 5e-9, 20e-9)
@@ -35,9 +46,7 @@ def pfd_and_core(code, up_pins=("UP", "UPB"), dn_pins=("DN", "DNB")):
     lines.append(f"xpfd REF DIV PFD_EN PUMP {up_pins[0]} {up_pins[1]} {dn_pins[0]} {dn_pins[1]} VDD 0 pfd\n")
     lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
     lines.append("vhold OUT 0 dc {vdd/2}\n")
-    for name in ("ref", "div"):
-        lines.append(f"r{name}_source {name}_pwl {name}_drive 50\n")
-        lines.append(f"xclock_{name} {name}_drive 0 0 VBENCH VBENCH {name.upper()} {decks.CLOCK_BUFFER}\n")
+    lines.append(decks.clock_drivers())
     lines.append("vcal CAL 0 dc 0\n")
     for pin, level in decks.code_levels(code).items():
         lines.append(f"v{pin.lower()} {pin} 0 dc {level}\n")
@@ -133,7 +142,7 @@ def read_print(path, name):
     return data[:, 0], data[:, 1]
 
 
-def transient(corner, folder, name, circuit, stimulus, stop, saves, edges=()):
+def transient(corner, folder, name, circuit, stimulus, stop, saves, edges=(), reltol=phase.RELTOL):
     """One transient of a parameter run, its waveforms returned by name.
 
     Near every instant in edges the step is held at PARAMETER_STEP, so that charges
@@ -142,9 +151,9 @@ def transient(corner, folder, name, circuit, stimulus, stop, saves, edges=()):
     """
     if edges:
         spans = phase.windows(sorted(edges), [])
-        stimulus += phase.pacer(spans, PARAMETER_STEP)
+        stimulus += phase.pacer(spans, PARAMETER_STEP, reltol)
     control = "\n".join([
-        ".options reltol=1e-5 chgtol=1e-18",
+        f".options reltol={reltol:g} chgtol=1e-18",
         ".control",
         "save " + " ".join(saves),
         f"tran 10p {stop:.9e} 0 {MAX_STEP:.3e}",
@@ -272,7 +281,8 @@ def forced_branch(corner, folder, code, branch, width):
                 + f"xbuffer_pump pump_drive 0 0 VDD VDD PUMP {decks.BUFFER}\n")
     stop = starts[-1] + PERIOD
     edges = starts + [start + high for start, high in zip(starts, highs)]
-    table = transient(corner, folder, f"model_{branch}", circuit, stimulus, stop, [pin, "i(vhold)"], edges)
+    table = transient(corner, folder, f"model_{branch}", circuit, stimulus, stop, [pin, "i(vhold)"], edges,
+                      FORCED_RELTOL)
     time = table["time"]
     current = (1 if branch == "up" else -1) * table["i(vhold)"]
 
@@ -351,6 +361,71 @@ def extract(corner, folder, code):
         found[f"charge_{branch}"] = fit["charge"]
     found["dc"] = list(zip(dc["volts"], dc["up"], dc["dn"]))
     return found
+
+
+def run_key(corner, code):
+    """Digest of everything that the parameter runs depend on.
+
+    That is the corner, the code, the model and corner header, the cells with
+    their comment lines left out (the first names the bench), and the sources
+    that write and read the decks. Equal keys mean equal decks and equal
+    results.
+    """
+    digest = hashlib.sha256()
+    try:
+        cells = [line for line in corner.netlist.read_text().splitlines() if not line.startswith("*")]
+        texts = [corner.header.read_text(), "\n".join(cells)] + [path.read_text() for path in KEY_SOURCES]
+    except OSError as error:
+        raise MeasureError(f"cannot read an input of the parameter runs: {error}") from error
+    for text in [corner.name, f"{corner.vdd:.6f}", f"{corner.temp:.3f}", str(code)] + texts:
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def shared_extract(corner, folder, code, bench):
+    """extract() run once for all the benches of a corner that need the same parameters.
+
+    The phase and loop benches both need the model's parameters at the same
+    corner and code, from the same decks. The first bench to arrive runs them
+    and leaves the parameters and every run's deck, log and waveform under
+    build/pump_model/KEY, holding a lock on KEY meanwhile; a bench that arrives
+    later waits for the lock and copies them into its own folder. A missing or
+    unreadable file there is an error, never a reason to use less.
+    """
+    folder = pathlib.Path(folder)
+    key = run_key(corner, code)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    place = SHARED / key
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = place / "parameters.json"
+        if record.is_file():
+            try:
+                kept = json.loads(record.read_text())
+                for path in place.iterdir():
+                    if path.name != record.name:
+                        shutil.copy(path, folder / path.name)
+            except (OSError, ValueError) as error:
+                raise MeasureError(f"cannot read the shared parameter runs in {place}: {error}") from error
+            spice.log(f"pump model parameters: the same runs at {corner.name}, code {code}, were made by the "
+                      f"{kept['bench']} bench; their decks, logs and waveforms are copied from {place}")
+            return kept["found"]
+        found = extract(corner, folder, code)
+        partial = SHARED / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        names = [f"{name}{suffix}" for name in RUN_FILES for suffix in (".sp", ".log", ".txt")
+                 if name != "model_dc" or suffix != ".txt"] + ["up_table.txt", "dn_table.txt"]
+        try:
+            for name in names:
+                shutil.copy(folder / name, partial / name)
+        except OSError as error:
+            raise MeasureError(f"a parameter run left no file to share: {error}") from error
+        (partial / "parameters.json").write_text(json.dumps({"bench": bench, "found": found}))
+        shutil.rmtree(place, ignore_errors=True)
+        partial.rename(place)
+        return found
 
 
 def write_parameters(path, found, source):

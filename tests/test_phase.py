@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from ledtrim import measure, phase
+from ledtrim import decks, measure, phase
 from ledtrim.measure import MeasureError
 
 
@@ -180,13 +180,14 @@ def test_windows_cover_both_edges_and_merge():
 
 def test_pacer_frequency_follows_the_step():
     spans = [(1e-9, 2e-9)]
-    coarse, fine = phase.pacer(spans, 2e-12), phase.pacer(spans, 1e-12)
+    coarse, fine = phase.pacer(spans, 2e-12, 1e-4), phase.pacer(spans, 1e-12, 1e-4)
 
     def omega(text):
         return float(text.split("sin(")[1].split("*")[0])
 
-    assert omega(coarse) == pytest.approx(2 * math.pi * phase.PACER_TURNS / 2e-12)
+    assert omega(coarse) == pytest.approx(2 * math.pi * 0.1142 / 2e-12, rel=1e-3)
     assert omega(fine) == pytest.approx(2 * omega(coarse))
+    assert omega(phase.pacer(spans, 5e-12, 1e-5)) == pytest.approx(2 * math.pi * 0.053 / 5e-12)
     assert "pacer_cos" in coarse and "vpacer_gate" in coarse
     with pytest.raises(MeasureError):
         phase.pacer(spans, 0)
@@ -252,3 +253,11 @@ def test_main_reads_two_runs(tmp_path, capsys):
     empty = write_run(tmp_path / "empty", "ngspice phase.sp ...\n")
     assert phase.main([str(coarse), str(empty)]) == 1
     assert phase.main([str(coarse)]) == 2
+
+
+def test_clock_drivers_buffer_both_clocks():
+    lines = decks.clock_drivers().splitlines()
+    assert lines == ["rref_source ref_pwl ref_drive 50",
+                     f"xclock_ref ref_drive 0 0 VBENCH VBENCH REF {decks.CLOCK_BUFFER}",
+                     "rdiv_source div_pwl div_drive 50",
+                     f"xclock_div div_drive 0 0 VBENCH VBENCH DIV {decks.CLOCK_BUFFER}"]

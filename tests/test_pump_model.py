@@ -152,3 +152,80 @@ def test_dc_print_files_are_read(tmp_path):
     path.write_text("Index   v-sweep   up_current\n")
     with pytest.raises(MeasureError):
         pump_model.read_print(path, "up_current")
+
+
+class FakeCorner:
+    """What shared_extract reads of a corner: its name, supply, temperature and two files."""
+
+    def __init__(self, folder, cells="XM1 a b c d nfet\n"):
+        self.name, self.vdd, self.temp = "tt", 1.8, 27.0
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text(".temp 27\n")
+        self.netlist.write_text("* The cells of bench phase\n" + cells)
+
+
+def fake_extract(calls):
+    """An extract() that writes every run file and returns known parameters."""
+    def run(corner, folder, code):
+        calls.append(folder)
+        for name in pump_model.RUN_FILES:
+            for suffix in (".sp", ".log", ".txt"):
+                (folder / f"{name}{suffix}").write_text(f"{name}{suffix} of {folder.name}\n")
+        for name in ("up_table.txt", "dn_table.txt"):
+            (folder / name).write_text(name + "\n")
+        return {"code": code, "offset": -1.5e-15, "dc": [(0.4, 25e-6, 24e-6), (1.4, 25.5e-6, 24.5e-6)]}
+    return run
+
+
+def shared_setup(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(pump_model, "SHARED", tmp_path / "shared")
+    monkeypatch.setattr(pump_model, "extract", fake_extract(calls))
+    first, second = tmp_path / "phase", tmp_path / "loop"
+    first.mkdir()
+    second.mkdir()
+    return calls, first, second
+
+
+def test_shared_runs_are_made_once_and_copied(tmp_path, monkeypatch):
+    calls, first, second = shared_setup(tmp_path, monkeypatch)
+    made = pump_model.shared_extract(FakeCorner(first), first, 8, "phase")
+    kept = pump_model.shared_extract(FakeCorner(second), second, 8, "loop")
+    assert calls == [first]
+    assert kept["offset"] == made["offset"] == -1.5e-15
+    assert [list(row) for row in made["dc"]] == kept["dc"]
+    assert (second / "model_zero.txt").read_text() == "model_zero.txt of phase\n"
+    assert (second / "dn_table.txt").is_file()
+
+
+def test_shared_runs_differ_by_code_and_cells_but_not_by_comments(tmp_path, monkeypatch):
+    calls, first, second = shared_setup(tmp_path, monkeypatch)
+    key = pump_model.run_key(FakeCorner(first), 8)
+    assert pump_model.run_key(FakeCorner(second), 8) == key
+    assert pump_model.run_key(FakeCorner(second), 9) != key
+    assert pump_model.run_key(FakeCorner(second, "XM1 a b c d pfet\n"), 8) != key
+    pump_model.shared_extract(FakeCorner(first), first, 8, "phase")
+    pump_model.shared_extract(FakeCorner(second), second, 9, "loop")
+    assert calls == [first, second]
+
+
+def test_shared_runs_fail_on_a_missing_file_or_record(tmp_path, monkeypatch):
+    calls, first, second = shared_setup(tmp_path, monkeypatch)
+    short = fake_extract(calls)
+
+    def extract_without_a_log(corner, folder, code):
+        found = short(corner, folder, code)
+        (folder / "model_up.log").unlink()
+        return found
+
+    monkeypatch.setattr(pump_model, "extract", extract_without_a_log)
+    with pytest.raises(MeasureError):
+        pump_model.shared_extract(FakeCorner(first), first, 8, "phase")
+    assert not list((tmp_path / "shared").glob("*/parameters.json"))
+    monkeypatch.setattr(pump_model, "extract", short)
+    pump_model.shared_extract(FakeCorner(first), first, 8, "phase")
+    record = next((tmp_path / "shared").glob("*/parameters.json"))
+    record.write_text("{not json")
+    with pytest.raises(MeasureError):
+        pump_model.shared_extract(FakeCorner(second), second, 8, "loop")

@@ -8,3 +8,19 @@ The grid is now a pacer of two gated sine sources whose error control keeps the 
 The fixed logic pins are held by ideal sources, not kit buffers.
 On the schematic of the first circuit a run at tt fell from 23 to about 16 CPU-minutes.
 On the extracted core, with its parallel fingers merged, a run takes about 26 CPU-minutes at tt, so the bench's limit is 60 minutes.
+
+CPU budget of the whole CI run
+------------------------------
+
+The CI run of commit 0689c62 took 318.7 CPU-minutes against the 200 that a 2-core machine allows.
+The phase bench took about 30 CPU-minutes a corner, 19 of them in its main transient at reltol 1e-5 and 11 in the model's parameter runs, and the loop bench ran the same parameter runs again at each corner.
+A rerun of the main transient at tt with 4 ps steps instead of 2 ps saved only 4 %, because the truncation-error control at reltol 1e-5 set the step nearly everywhere.
+
+The bench now works as follows (development runs at tt, extracted core):
+
+- The main transient runs at reltol 5e-5 with steps of at most 4 ps near the edges, 8 minutes at tt. Every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps, the zero-phase repeat is 0.0007 fC and model_agreement 3.9 % (4.0 % before).
+- reltol 1e-4 would have saved another 2 minutes a corner, but its charges scattered by up to 0.006 fC at 20 ps, the zero-phase repeat rose to 0.0037 fC, and model_agreement moved between 3.3 and 4.4 % at tt in four runs that differed only in the pacer's frequency or the step. Gear integration at 1e-4 moved the zero-phase offset by 0.04 fC.
+- The pacer's frequency follows the cube root of reltol, as the trapezoidal rule's error grows with the cube of the step, so that the step near the edges stays at about 0.65 to 0.9 of its limit.
+- The forced-pulse parameter runs take reltol 3e-5: their cycle charges stayed within 0.002 fC of 1e-5 in half the time, while at 1e-4 the carry after the 0.1 ns pulse moved by 0.04 fC and the fit's error grew fivefold. The zero-phase and transfer runs read times and take the main transient's reltol (on-times within 0.07 ps of 1e-5 even at 1e-4).
+- The phase and loop benches share the parameter runs of a corner. The first to arrive runs them under a lock and leaves them in build/pump_model under a digest of the corner, the code, the cells and the sources that write the decks. The other copies the decks, logs and waveforms into its own folder and says so in its log.
+- The pfd bench's lead runs stop 10 ns after their last edge instead of at 130 ns, and the comparator's offset bisection takes ten steps of at most 0.2 ns to a resolution of 39 uV. Their figures at tt are unchanged (the comparator's 3 sigma offset is 6.1003 mV either way).
