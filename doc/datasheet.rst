@@ -101,12 +101,12 @@ The plots are made by ``make datasheet`` from the figures and waveforms of the s
 
 .. figure:: img/ledtrim_core_layout.png
 
-   The drawn core, ledtrim_core, 325 x 317 um.
+   The drawn core, ledtrim_core, 209.2 x 222.3 um.
 
 Loop and noise
 --------------
 
-The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit 0689c62).
+The loop figures come from the behavioural loop on the pump model, with the model's parameters, R1, C1 and all the capacitance at VCTRL measured at the same corner on the extracted core (bench loop, CI run of commit e484a79).
 
 .. list-table::
    :header-rows: 1
@@ -119,72 +119,72 @@ The loop figures come from the behavioural loop on the pump model, with the mode
      - fs
    * - R1 (kohm)
      - 200
-     - not run
+     - 214
      - 187
      - 212
      - 212
    * - capacitance at VCTRL (pF)
      - 1.33
-     - not run
+     - 0.97
      - 1.36
      - 1.24
      - 1.35
    * - crossing at N = 490 (kHz)
-     - 155
-     - not run
+     - 156
+     - 168
      - 150
-     - 165
+     - 166
      - 161
    * - phase margin (degrees)
      - 62.1
-     - not run
+     - 67.0
      - 59.8
      - 62.9
      - 61.8
    * - phase error in lock (ps, REF leading)
      - 75
-     - not run
+     - 109
      - 256
      - 218
      - 385
    * - worst fractional spur, model pump (dBc)
-     - -39.6
-     - not run
+     - -39.7
+     - -38.9
      - -42.6
      - -42.4
      - -45.1
    * - the same word, ideal pump (dBc)
      - -69.8
-     - not run
+     - -70.2
      - -69.5
-     - -69.9
+     - -69.8
      - -69.8
    * - the same word, mismatch doubled (dBc)
-     - -39.7
-     - not run
+     - -39.8
+     - -38.8
      - -42.5
      - -42.4
      - -45.3
    * - the same word, VCTRL 0.25 V off VDD/2 (dBc)
-     - -39.6
-     - not run
+     - -39.7
+     - -38.9
      - -42.5
-     - -42.1
+     - -42.2
      - -44.7
    * - folded noise, 1 to 20 kHz, against the ideal pump (dB)
-     - 33.4
-     - not run
+     - 33.3
+     - 36.4
      - 34.6
-     - 35.3
-     - 35.0
+     - 35.2
+     - 35.1
    * - reference spur at 5 MHz, estimate from one zero-phase cycle (dBc)
      - -34.1
-     - not run
+     - -30.1
      - -36.8
      - -30.6
      - -34.5
 
-At slow the loop bench of that run stopped at a range check of the capacitance at VCTRL, which read 0.97 pF against the 1 pF that the check assumed; the check now admits 0.5 to 5 pF. The rows with the ideal pump and with the mismatch doubled show how much of the worst spur the pump causes; the spur finder still reads the highest lobe of the spectrum, and one that tells a tone from shaped noise is still to come. With the short reset pulse the loop now locks within about a quarter of a nanosecond of zero phase, where the PFD's on-time shift bends the charge curve, so the modulator carries the pump across zero phase in almost every cycle. The folded noise and the fractional spurs in this table are therefore worse than with the earlier long reset pulse, which held the lock point 0.45 to 0.98 ns away. An offset that keeps the lock point away from zero phase is the cure, and the stretch limit of -53 dBc stays missed.
+The rows with the ideal pump and with the mismatch doubled show how much of the worst spur the pump causes; the spur finder still reads the highest lobe of the spectrum, and one that tells a tone from shaped noise is still to come. With the short reset pulse the loop now locks within about a quarter of a nanosecond of zero phase, where the PFD's on-time shift bends the charge curve, so the modulator carries the pump across zero phase in almost every cycle. The folded noise and the fractional spurs in this table are therefore worse than with the earlier long reset pulse, which held the lock point 0.45 to 0.98 ns away. An offset that keeps the lock point away from zero phase is the cure, and the stretch limit of -53 dBc stays missed.
 
 The loop bench's reference-spur figure is an estimate from the 5 MHz part of one zero-phase cycle of the transistor current through the filter's impedance, kept for comparison with earlier runs. The figure that the design is judged by is the lock bench's transient (next section).
 
@@ -195,7 +195,7 @@ The switched branches turn on within a few nanoseconds because every switched no
 
     L = 10 log( (2 pi N)^2 (d S_white + d^2 S_flicker) / (2 I^2) )
 
-with N = 490 and I = 25 uA. Every figure below is from the CI run of commit 0689c62 (extracted core); the turn-on and reset-pulse figures and the ripple come from transients, the noise from .noise.
+with N = 490 and I = 25 uA. Every figure below is from the CI run of commit e484a79 (extracted core); the turn-on and reset-pulse figures and the ripple come from transients, the noise from .noise.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - medium
      - One transient with steps of at most 4 ps near the edges, reltol 5e-5 and chgtol 1e-18 (the model's forced-pulse runs at 3e-5), and a self-check on the zero-phase cycles.
      - Bench phase, row phase_zero_repeat (at most 0.01 fC), and the phase bench rerun with the step limit halved (``make phase-halved``).
-     - The halved run moved the net charge at +20 ps by less than 0.0001 fC and at -20 ps by 0.0008 fC, and linearity from 5.555% to 5.544%. The grid covers 0.2 ns before to 0.8 ns after each clock edge (``failures/phase-bench-runtime.rst``). phase_zero_repeat is 0.077 fC at tt and stays open (see below the table). For the CPU budget the step limit is now 4 ps at reltol 5e-5, and every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps (development run at tt, ``failures/phase-bench-runtime.rst``).
+     - The halved run moved the net charge at +20 ps by less than 0.0001 fC and at -20 ps by 0.0008 fC, and linearity from 5.555% to 5.544%. The grid covers 0.2 ns before to 0.8 ns after each clock edge (``failures/phase-bench-runtime.rst``). phase_zero_repeat is 0.077 fC at tt and stays open (see below the table). For the CPU budget the step limit is now 4 ps at reltol 5e-5: every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps, and the halved run moved the 20 ps charges by 0.0010 and 0.0003 fC (development runs at tt, ``failures/phase-bench-runtime.rst``).
    * - 11
      - The four drawn cells of the core are checked and extracted apart, while ledtrim_core stays SPICE. A bias line left open or two TRIM wires swapped between cells would pass every check, and the wiring between cells would be missing from the extracted rows.
      - high
@@ -160,7 +160,7 @@ The first circuit was reviewed from its netlists, logs and waveforms after a ful
      - low
      - A shorter phase schedule; the drawn core is simulated with its parallel fingers merged (``failures/extracted-core-speed.rst``); mismatch samples of pump_dc stop after the code search.
      - The CI run, timed.
-     - 43 minutes on 8 cores, 311 CPU-minutes (CI run of commit 0fa2222, with the model's parameter runs in the phase and loop benches), still above the 30 minutes aimed at.
+     - 43 minutes on 8 cores, 311 CPU-minutes (CI run of commit 0fa2222, with the model's parameter runs in the phase and loop benches), still above the 30 minutes aimed at. With the parameter runs shared and the phase transient at reltol 5e-5 and 4 ps, the CI run of commit e484a79 took 29.6 minutes on 8 cores and 167.3 CPU-minutes (``failures/phase-bench-runtime.rst``).
    * - 23
      - On the extracted core the phase bench reads a linearity of 14.2 % at tt, against 4.6 % on the schematic leaves, because the drawn XP wiring (575 fF) slows the UP turn-on past the 8 ns reset pulse and the DN gate line couples into comp_discharge's mirror node.
      - high

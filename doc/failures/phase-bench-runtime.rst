@@ -18,9 +18,11 @@ A rerun of the main transient at tt with 4 ps steps instead of 2 ps saved only 4
 
 The bench now works as follows (development runs at tt, extracted core):
 
-- The main transient runs at reltol 5e-5 with steps of at most 4 ps near the edges, 8 minutes at tt. Every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps, the zero-phase repeat is 0.0007 fC and model_agreement 3.9 % (4.0 % before).
+- The main transient runs at reltol 5e-5 with steps of at most 4 ps near the edges, 8 minutes at tt. Every net charge stayed within 0.001 fC of the run at 1e-5 and 2 ps, the zero-phase repeat is 0.0007 fC and model_agreement 3.9 % (4.0 % before), and `make phase-halved` (4 ps against 2 ps, both at 5e-5) moved the 20 ps charges by 0.0010 and 0.0003 fC, within the 0.01 fC of that check.
 - reltol 1e-4 would have saved another 2 minutes a corner, but its charges scattered by up to 0.006 fC at 20 ps, the zero-phase repeat rose to 0.0037 fC, and model_agreement moved between 3.3 and 4.4 % at tt in four runs that differed only in the pacer's frequency or the step. Gear integration at 1e-4 moved the zero-phase offset by 0.04 fC.
 - The pacer's frequency follows the cube root of reltol, as the trapezoidal rule's error grows with the cube of the step, so that the step near the edges stays at about 0.65 to 0.9 of its limit.
 - The forced-pulse parameter runs take reltol 3e-5: their cycle charges stayed within 0.002 fC of 1e-5 in half the time, while at 1e-4 the carry after the 0.1 ns pulse moved by 0.04 fC and the fit's error grew fivefold. The zero-phase and transfer runs read times and take the main transient's reltol (on-times within 0.07 ps of 1e-5 even at 1e-4).
 - The phase and loop benches share the parameter runs of a corner. The first to arrive runs them under a lock and leaves them in build/pump_model under a digest of the corner, the code, the cells and the sources that write the decks. The other copies the decks, logs and waveforms into its own folder and says so in its log.
 - The pfd bench's lead runs stop 10 ns after their last edge instead of at 130 ns, and the comparator's offset bisection takes ten steps of at most 0.2 ns to a resolution of 39 uV. Their figures at tt are unchanged (the comparator's 3 sigma offset is 6.1003 mV either way).
+
+The CI run of commit e484a79 took 167.3 CPU-minutes and 29.6 minutes on 8 cores, with every phase row met at every corner (model_agreement at most 3.9 %, phase_zero_repeat at most 0.0012 fC).

@@ -18,7 +18,7 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-Every figure below comes from the CI run of commit 0689c62 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons and recorded attempts.
+Every figure below comes from the CI run of commit e484a79 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons and recorded attempts.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -27,10 +27,10 @@ Every figure below comes from the CI run of commit 0689c62 (`signoff run signoff
 | mismatch_untrimmed_mid | printed (3 sigma) | -1.09 to +1.37 uA | tt, 30 seeds | extracted | printed |
 | pump_current | at most 8% | 3.1% | fast, 125 C | extracted | met |
 | charge_linearity | at most 10% | 5.8% | slow | extracted | met |
-| model_agreement | at most 5% | 4.01% (1.1 to 2.5% elsewhere) | tt | model against extracted | met |
+| model_agreement | at most 5% | 3.91% (1.1 to 2.7% elsewhere) | tt | model against extracted | met |
 | power | at most 360 uW | 221 uW | tt | extracted, with the logic | met |
 | function_typical | at most 10% | 0.05% | tt | extracted, with the logic | met |
-| calibration_cycles, calibration_code, function_corners, mismatch_window_calibrated | 64, 1 LSB, 10%, 0.8 uA | met at tt, fast, sf and fs (code error 0 LSB); not measured at slow, where the top bench stopped at its range check of the capacitance at VCTRL (0.97 pF against 1 pF), since widened to 0.5 pF | slow | extracted, with the logic | not measured at slow |
+| calibration_cycles, calibration_code, function_corners, mismatch_window_calibrated | 64, 1 LSB, 10%, 0.8 uA | 27 cycles, 1 LSB (0 at the other corners), 1.54%, 0.321 uA | slow | extracted, with the logic | met |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic in Icarus | met |
 | logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | 0, 58.2 ns, 0.097 ns | | sky130_fd_sc_hd flow | met |
 | up_turn_on (own) | at most 4 ns | 5.19 ns (4.17 to 5.19) | sf | extracted, transient | pending |
@@ -53,15 +53,17 @@ ledtrim_core is one Magic cell of 209.2 x 222.3 um (46,511 um2), drawn by `layou
 
 ### CI time
 
-The CI run of commit 0689c62 on a clean clone with an empty HOME passed make test and then stopped short of green in `signoff run signoff/ledtrim.toml`: the top and loop benches at slow failed a range check of the capacitance at VCTRL (0.97 pF with the smaller core against the 1 pF that the check assumed), which now admits 0.5 to 5 pF. Every other row there was met or pending, all four planted faults were caught, and signoff/ledtrim_core.toml passed. The whole run took 49.7 minutes on 8 cores and 318.7 CPU-minutes (user and system time of .ci/run under /usr/bin/time), over the 200 CPU-minutes that a 2-core machine needs to stay within CI's 120 minutes. The top bench at slow, rerun alone on the widened check, met every row (calibrated code within 1 LSB in 27 cycles, window 0.32 uA, function 1.5 %). The table gives the CPU time of the longest benches from their own logs (one ngspice thread a run).
+The CI run of commit e484a79 on a clean clone with an empty HOME passed make test (8420 logic checks, 196 Python tests), left signoff/ledtrim.toml OPEN with exactly the five pending rows failing and all four planted faults caught, and passed signoff/ledtrim_core.toml. It took 29.6 minutes on 8 cores and 167.3 CPU-minutes (user and system time of .ci/run under /usr/bin/time), within the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes. The table gives the time of the longest benches from the first and last file times of their run folders (one ngspice thread a run), which counts a bench's waiting as well.
 
 | Bench | Runs | CPU-minutes (about) | What takes the time |
 |---|---|---|---|
-| phase | 5 | 150 | the transient of 72 cycles with 2 ps steps near every edge (17.5 to 19 minutes a corner) and the model's parameter runs (about 11) |
-| loop | 5 | 45 | the model's parameter runs again, because benches share no results |
-| lock | 5 | 13 | three or four search transients and the loaded ripple transient |
-| top | 5 | 20 | calibration and locked cycles of the whole circuit with the logic |
-| the other benches and the faults | | about 40 | |
+| phase | 5 | 82 | the transient of 72 cycles at reltol 5e-5 with 4 ps steps near every edge (10 to 11 minutes a corner in this run) and the model's parameter runs (about 6), which the loop bench shares |
+| top | 5 | 21 | calibration and locked cycles of the whole circuit with the logic |
+| loop | 5 | 17 | folder time, mostly waiting for the phase bench's parameter runs; its own runs take about 2 minutes a corner |
+| lock | 5 | 11 | three search transients and the loaded ripple transient |
+| the rest | | | the other benches, the four faults, the builds and make test |
+
+The previous run, of commit 0689c62, took 318.7 CPU-minutes; `doc/failures/phase-bench-runtime.rst` gives what changed and the accuracy checks behind it.
 
 
 ## Quick start
