@@ -87,8 +87,9 @@ def pacer(spans, step=GRID_STEP, reltol=RELTOL):
     inside the spans, leave the truncation-error control steps of about 0.65
     to 0.9 step. The turns of the sinusoids in one step that do so are
     PACER_TURNS at PACER_RELTOL and grow with the cube root of reltol, as the
-    trapezoidal rule's error grows with the cube of the step (0.114 at 1e-4). A grid of PWL corners would force the same limit but costs
-    about five time points per grid step, because every breakpoint cuts the
+    trapezoidal rule's error grows with the cube of the step (0.114 at 1e-4).
+    A grid of PWL corners would force the same limit but costs about five
+    time points per grid step, because every breakpoint cuts the
     next step to a tenth of the gap. The gate opens 10 ps early so that the
     step is already short where a span begins. The bench still checks every
     step inside the spans against the limit.

@@ -18,7 +18,8 @@ MODEL = ROOT / "model" / "ledtrim_pump.sv"
 PHASE_BENCH = ROOT / "benches" / "phase_model.sv"
 SHARED = ROOT / "build" / "pump_model"
 KEY_SOURCES = [ROOT / "ledtrim" / name for name in ("pump_model.py", "decks.py", "phase.py", "spice.py", "measure.py")]
-RUN_FILES = ("model_dc", "model_zero", "model_transfer", "model_up", "model_dn")
+SHARED_FILES = ("model_dc.sp", "model_dc.log", "up_table.txt", "dn_table.txt") + tuple(
+    f"model_{name}{suffix}" for name in ("zero", "transfer", "up", "dn") for suffix in (".sp", ".log", ".txt"))
 
 PERIOD = 200e-9
 EDGE = 100e-12
@@ -415,10 +416,8 @@ def shared_extract(corner, folder, code, bench):
         partial = SHARED / f"{key}.partial"
         shutil.rmtree(partial, ignore_errors=True)
         partial.mkdir()
-        names = [f"{name}{suffix}" for name in RUN_FILES for suffix in (".sp", ".log", ".txt")
-                 if name != "model_dc" or suffix != ".txt"] + ["up_table.txt", "dn_table.txt"]
         try:
-            for name in names:
+            for name in SHARED_FILES:
                 shutil.copy(folder / name, partial / name)
         except OSError as error:
             raise MeasureError(f"a parameter run left no file to share: {error}") from error

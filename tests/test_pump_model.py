@@ -169,11 +169,8 @@ def fake_extract(calls):
     """An extract() that writes every run file and returns known parameters."""
     def run(corner, folder, code):
         calls.append(folder)
-        for name in pump_model.RUN_FILES:
-            for suffix in (".sp", ".log", ".txt"):
-                (folder / f"{name}{suffix}").write_text(f"{name}{suffix} of {folder.name}\n")
-        for name in ("up_table.txt", "dn_table.txt"):
-            (folder / name).write_text(name + "\n")
+        for name in pump_model.SHARED_FILES:
+            (folder / name).write_text(f"{name} of {folder.name}\n")
         return {"code": code, "offset": -1.5e-15, "dc": [(0.4, 25e-6, 24e-6), (1.4, 25.5e-6, 24.5e-6)]}
     return run
 
