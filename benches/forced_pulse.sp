@@ -31,7 +31,7 @@ xit2 t2_in 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_4
 xit3 t3_in 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_4
 
 * core and routing switches
-xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 out vdd 0 ledtrim_core
+xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 offset0 offset1 out vdd 0 ledtrim_core
 xroute out vctrl vcal vref vhalf cal pre vdd 0 cal_route
 rhalf vhalf_source vhalf 10k
 vhalf vhalf_source 0 {vdd/2}
@@ -43,6 +43,10 @@ iknown 0 vcal pulse(0 1u 60n 1n 1n 99n 2u 1)
 
 * bench current that draws the DC mismatch off VCAL during each pulse, so VCAL stays near VHALF
 icancel vcal 0 pulse(0 0 400n 100p 100p 99.9n 200n 4)
+
+* offset off
+xioff0 vdd 0 0 vdd vdd offset0 sky130_fd_sc_hd__inv_4
+xioff1 vdd 0 0 vdd vdd offset1 sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1
@@ -109,16 +113,16 @@ end
 * settling of the switched nodes at the first turn-on
 meas tran sp_low find v(xcore.xpump_sp) at=399n
 meas tran sp_high find v(xcore.xpump_sp) at=450n
-meas tran sn_high find v(xcore.xpump_sn) at=399n
-meas tran sn_low find v(xcore.xpump_sn) at=450n
+meas tran sn_high find v(xcore.sn) at=399n
+meas tran sn_low find v(xcore.sn) at=450n
 let sp10 = sp_low + 0.1 * (sp_high - sp_low)
 let sp90 = sp_low + 0.9 * (sp_high - sp_low)
 let sn90 = sn_low + 0.9 * (sn_high - sn_low)
 let sn10 = sn_low + 0.1 * (sn_high - sn_low)
 meas tran sp_t10 when v(xcore.xpump_sp) = $&sp10 rise=1
 meas tran sp_t90 when v(xcore.xpump_sp) = $&sp90 rise=1
-meas tran sn_t90 when v(xcore.xpump_sn) = $&sn90 fall=1
-meas tran sn_t10 when v(xcore.xpump_sn) = $&sn10 fall=1
+meas tran sn_t90 when v(xcore.sn) = $&sn90 fall=1
+meas tran sn_t10 when v(xcore.sn) = $&sn10 fall=1
 let tau_up = (sp_t90 - sp_t10) / ln(9) * 1e9
 let tau_dn = (sn_t10 - sn_t90) / ln(9) * 1e9
 echo "tau_up_switched_ns = $&tau_up"

@@ -87,38 +87,42 @@ def main():
     spice.log(f"crossover {bandwidth / 1e3:.1f} kHz, phase margin {margin:.1f} deg at N = {N_CHANNEL}; "
               f"5 MHz current {current * 1e9:.3f} nA peak, ripple {ripple * 1e6:.3f} uV")
 
-    # Run every word on the model pump
+    # Run every word on the model pump, with the offset off and at the default setting
     clock = time.monotonic()
     program = loop.compile_loop(folder)
     common = {"cycles": RECORD_CYCLES, "settle": SETTLE_CYCLES, "r1": f"{r1:.6e}", "c1": f"{c1:.6e}",
               "c2": f"{node:.6e}", "vdd": f"{corner.vdd:.6f}"}
+    default = decks.DEFAULT_OFFSET
 
-    def settings(n_int, fraction, **extra):
-        return dict(common, n_int=n_int, fraction=fraction, **extra)
+    def settings(n_int, fraction, offset=default, **extra):
+        return dict(common, n_int=n_int, fraction=fraction, offset=offset, **extra)
 
-    runs = [loop.Run(folder, f"loop_{n_int}_{fraction}", text, settings(n_int, fraction)) for n_int, fraction in WORDS]
+    runs = [loop.Run(folder, f"loop_{n_int}_{fraction}_offset{offset}", text, settings(n_int, fraction, offset))
+            for offset in (0, default) for n_int, fraction in WORDS]
     records = loop.run_all(program, runs, WORKERS)
     results = {}
-    for n_int, fraction in WORDS:
-        result = loop.analyse(records[f"loop_{n_int}_{fraction}"], fraction)
-        results[(n_int, fraction)] = result
-        spice.log(f"N = {word_value(n_int, fraction):.6f}: worst {result['worst_dbc']:.2f} dBc at "
-                  f"{result['worst_hz'] / 1e3:.3f} kHz ({'clear of' if result['worst_clear'] else 'under'} the noise), "
-                  f"{len(result['spurs'])} clear tones, VCTRL {result['vctrl']:.4f} V, drift {result['drift'] * 1e6:+.2f} uV, "
-                  f"lock {result['lock_ps']:.2f} ps")
-    worst_word = max(results, key=lambda word: results[word]["worst_dbc"])
-    worst = results[worst_word]
+    for offset in (0, default):
+        spice.log(f"offset setting {offset}:")
+        for n_int, fraction in WORDS:
+            result = loop.analyse(records[f"loop_{n_int}_{fraction}_offset{offset}"], fraction)
+            results[(offset, n_int, fraction)] = result
+            spice.log(f"  N = {word_value(n_int, fraction):.6f}: {describe(result)}, VCTRL {result['vctrl']:.4f} V, "
+                      f"drift {result['drift'] * 1e6:+.2f} uV, lock {result['lock_ps']:.2f} ps")
+    worst_off = loop.worst_word(results, 0)
+    worst_word_key = loop.worst_word(results, default)
+    worst = results[(default, *worst_word_key)]
+    off = results[(0, *worst_off)]
     words_seconds = time.monotonic() - clock
 
     # Run the worst word with the ideal pump, the doubled mismatch and at both window edges
     clock = time.monotonic()
-    n_int, fraction = worst_word
-    offset = loop.settled_offset(n_int, fraction)
+    n_int, fraction = worst_word_key
+    shift = loop.settled_offset(n_int, fraction)
     variants = [
-        loop.Run(folder, "loop_ideal", text, settings(n_int, fraction, variant="ideal")),
-        loop.Run(folder, "loop_doubled", loop.doubled_parameters(text), settings(n_int, fraction)),
-        loop.Run(folder, "loop_edge_high", text, settings(n_int, fraction, band_shift=f"{WINDOW_EDGE - offset:.6f}")),
-        loop.Run(folder, "loop_edge_low", text, settings(n_int, fraction, band_shift=f"{-WINDOW_EDGE - offset:.6f}")),
+        loop.Run(folder, "loop_ideal", text, settings(n_int, fraction, 0, variant="ideal")),
+        loop.Run(folder, "loop_doubled", pump_model.double_mismatch(text), settings(n_int, fraction)),
+        loop.Run(folder, "loop_edge_high", text, settings(n_int, fraction, band_shift=f"{WINDOW_EDGE - shift:.6f}")),
+        loop.Run(folder, "loop_edge_low", text, settings(n_int, fraction, band_shift=f"{-WINDOW_EDGE - shift:.6f}")),
     ]
     records = loop.run_all(program, variants, WORKERS)
     ideal = loop.analyse(records["loop_ideal"], fraction)
@@ -126,13 +130,18 @@ def main():
     edges = [loop.analyse(records[name], fraction) for name in ("loop_edge_high", "loop_edge_low")]
     for name, result in (("ideal pump", ideal), ("doubled mismatch", doubled), ("VCTRL high", edges[0]),
                          ("VCTRL low", edges[1])):
-        spice.log(f"{name}: worst {result['worst_dbc']:.2f} dBc at {result['worst_hz'] / 1e3:.3f} kHz, "
-                  f"VCTRL {result['vctrl']:.4f} V, lock {result['lock_ps']:.2f} ps")
+        spice.log(f"{name}: {describe(result)}, VCTRL {result['vctrl']:.4f} V, lock {result['lock_ps']:.2f} ps")
     for edge in edges:
         if abs(abs(edge["vctrl"] - corner.vdd / 2) - WINDOW_EDGE) > 0.02:
             raise MeasureError(f"a window-edge run settled at {edge['vctrl']:.4f} V, not {WINDOW_EDGE} V off VDD/2")
 
-    # Compare the in-band noise against the ideal pump with the same MASH sequence
+    # Read the in-band noise in dBc/Hz beside the linear loop, and the folding against the ideal pump
+    linear = {offset: loop.mash_noise(offset, r1, c1, node, gain, word_value(n_int, fraction))
+              for offset in spectrum.NOISE_OFFSETS}
+    for name, levels in (("model pump, default offset", worst["noise"]), ("model pump, offset off", off["noise"]),
+                         ("ideal pump", ideal["noise"]), ("linear loop, MASH noise alone", linear)):
+        spice.log(f"phase noise of {name} at 1, 10 and 100 kHz: "
+                  + ", ".join(f"{levels[offset]:.1f}" for offset in spectrum.NOISE_OFFSETS) + " dBc/Hz")
     model_noise = spectrum.band_noise(worst["spectrum"], *NOISE_BAND, worst["spurs"])
     ideal_noise = spectrum.band_noise(ideal["spectrum"], *NOISE_BAND, ideal["spurs"])
     folded = spectrum.noise_ratio_db(model_noise, ideal_noise)
@@ -148,15 +157,37 @@ def main():
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"pump_gain_ua = {gain * 1e6:.4f}")
     print(f"worst_spur_dbc = {worst['worst_dbc']:.3f}")
-    print(f"worst_word = {word_value(n_int, fraction):.7f}")
+    print(f"worst_spur_is_tone = {int(worst['worst_clear'])}")
+    print(f"worst_word = {word_value(*worst_word_key):.7f}")
     print(f"worst_spur_khz = {worst['worst_hz'] / 1e3:.4f}")
+    print(f"spur_bound_dbc = {max(result['bound_dbc'] for key, result in results.items() if key[0] == default):.3f}")
+    print(f"spur_offset_off_dbc = {off['worst_dbc']:.3f}")
+    print(f"spur_offset_off_is_tone = {int(off['worst_clear'])}")
+    print(f"worst_word_offset_off = {word_value(*worst_off):.7f}")
     print(f"spur_ideal_dbc = {ideal['worst_dbc']:.3f}")
+    print(f"spur_ideal_is_tone = {int(ideal['worst_clear'])}")
     print(f"spur_doubled_dbc = {doubled['worst_dbc']:.3f}")
     print(f"spur_window_edge_dbc = {max(edge['worst_dbc'] for edge in edges):.3f}")
+    for offset in spectrum.NOISE_OFFSETS:
+        label = f"{offset / 1e3:g}khz"
+        print(f"noise_{label}_dbc_hz = {worst['noise'][offset]:.2f}")
+        print(f"noise_offset_off_{label}_dbc_hz = {off['noise'][offset]:.2f}")
+        print(f"noise_ideal_{label}_dbc_hz = {ideal['noise'][offset]:.2f}")
+        print(f"noise_linear_{label}_dbc_hz = {linear[offset]:.2f}")
     print(f"folded_noise_db = {folded:.3f}")
     print(f"lock_phase_ps = {worst['lock_ps']:.3f}")
+    print(f"lock_phase_offset_off_ps = {off['lock_ps']:.3f}")
     print(f"lock_phase_ideal_ps = {ideal['lock_ps']:.3f}")
     print(f"reference_spur_dbc = {reference:.3f}")
+
+
+def describe(result):
+    """One log phrase for the worst spur of a run: a tone, or the level under which the record holds none."""
+    if result["worst_clear"]:
+        tone = result["spurs"][0]
+        return (f"worst tone {tone.dbc:.2f} dBc at {tone.frequency / 1e3:.3f} kHz ({tone.clearance_db:.1f} dB clear "
+                f"of a {tone.margin_db:.1f} dB margin), {len(result['spurs'])} tones")
+    return f"no tone above {result['worst_dbc']:.2f} dBc at the fractional harmonics (largest at {result['worst_hz'] / 1e3:.3f} kHz)"
 
 
 if __name__ == "__main__":

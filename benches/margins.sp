@@ -10,13 +10,13 @@
 
 * core from its leaves, with and without the two compensators
 .subckt core_schematic IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS
-xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN XPD OUT VDD VSS cp_core
+xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN XPD SN OUT VDD VSS cp_core
 xtrim UPB UP CAL TRIM0 TRIM1 TRIM2 TRIM3 VBP XP XPD VDD VSS trim_dac
 xcharge OUT UPB XP VCN VDD VSS comp_charge
 xdischarge OUT DN XN VDD VSS comp_discharge
 .ends core_schematic
 .subckt core_plain IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS
-xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN XPD OUT VDD VSS cp_core
+xpump IREF UPB DN UP DNB VBP VCP VBN VCN XP XN XPD SN OUT VDD VSS cp_core
 xtrim UPB UP CAL TRIM0 TRIM1 TRIM2 TRIM3 VBP XP XPD VDD VSS trim_dac
 .ends core_plain
 
@@ -121,7 +121,7 @@ let comp_currents[0] = 1e6 * abs(@m.xcore.xcharge.xm3.msky130_fd_pr__pfet_01v8[i
 let comp_currents[1] = 1e6 * abs(@m.xcore.xcharge.xm5.msky130_fd_pr__pfet_01v8[id])
 let comp_currents[2] = 1e6 * abs(@m.xcore.xdischarge.xm2.msky130_fd_pr__nfet_01v8[id])
 let comp_currents[3] = 1e6 * abs(@m.xcore.xdischarge.xm4.msky130_fd_pr__nfet_01v8[id])
-let drop_dn_switch_low = 1e3 * v(xcore.xpump.sn)
+let drop_dn_switch_low = 1e3 * v(xcore.sn)
 let drop_up_switch_low = 1e3 * (v(vdd) - v(xcore.xpump.sp))
 
 * the same at the upper edge
@@ -138,7 +138,7 @@ let comp_currents[4] = 1e6 * abs(@m.xcore.xcharge.xm3.msky130_fd_pr__pfet_01v8[i
 let comp_currents[5] = 1e6 * abs(@m.xcore.xcharge.xm5.msky130_fd_pr__pfet_01v8[id])
 let comp_currents[6] = 1e6 * abs(@m.xcore.xdischarge.xm2.msky130_fd_pr__nfet_01v8[id])
 let comp_currents[7] = 1e6 * abs(@m.xcore.xdischarge.xm4.msky130_fd_pr__nfet_01v8[id])
-let drop_dn_switch_high = 1e3 * v(xcore.xpump.sn)
+let drop_dn_switch_high = 1e3 * v(xcore.sn)
 let drop_up_switch_high = 1e3 * (v(vdd) - v(xcore.xpump.sp))
 let smallest = vecmin(margins)
 

@@ -12,7 +12,7 @@ def circuit(code):
     """pfd driving the pump, OUT held at VDD/2, PFD_EN released after the first cycle."""
     lines = [decks.supplies()]
     lines.append("xpfd REF DIV PFD_EN PUMP UP UPB DN DNB VDD 0 pfd\n")
-    lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
+    lines.append(decks.core())
     lines.append("vhold OUT 0 dc {vdd/2}\n")
 
     # Drive clocks through a real source and a kit clock buffer
@@ -25,7 +25,7 @@ def circuit(code):
     # Hold the static pins on ideal sources
     # Their kit buffers cost a quarter of the run time and moved no cycle charge by 0.001 fC.
     lines.append("vpump PUMP 0 dc 0\nvcal CAL 0 dc 0\n")
-    for pin, level in decks.code_levels(code).items():
+    for pin, level in (decks.code_levels(code) | decks.offset_levels(0)).items():
         lines.append(f"v{pin.lower()} {pin} 0 dc {level}\n")
     return "".join(lines)
 
@@ -43,9 +43,21 @@ def main():
     code, mismatches = decks.best_code(corner, corner.folder)
     spice.log(f"best code {code}, {mismatches[code]:.3f} uA")
 
-    # Take the model's parameters from runs of the same circuit, none at a nonzero phase error (shared with the loop bench)
+    # Take the model's parameters from runs of the same circuit (shared with the loop bench)
+    # The PFD's on-time shifts are fitted through on-times at 30 ps, 300 ps and 3 ns of either sign, so the
+    # model interpolates its timing between them and extrapolates it to 20 ps and 5 ns. Every charge parameter
+    # comes from DC runs, zero-phase cycles and forced pulses, none from a charge at a nonzero phase error.
     parameters = pump_model.shared_extract(corner, corner.folder, code, "phase")
     pump_model.write_parameters(corner.folder / "pump.par", parameters, f"the phase bench at {corner.name}")
+
+    # Predict each on-time point of the timing fit from the other two
+    transfer = pump_model.read_transfer(corner.folder, corner.vdd)
+    rows, worst_shift, worst_shift_charge = pump_model.leave_one_out(
+        transfer, {branch: parameters[f"gain_{branch}"] for branch in ("up", "dn")})
+    spice.log("timing fit, each point left out in turn:")
+    for branch, role, error, predicted, measured, miss, charge in rows:
+        spice.log(f"  {branch.upper()} {role:4s} {error * 1e12:6.0f} ps  predicted {predicted * 1e12:+9.3f} ps  "
+                  f"measured {measured * 1e12:+9.3f} ps  error {miss * 1e12:+8.3f} ps  {charge * 1e15:+8.4f} fC")
 
     # Build the phase schedule
     phases = phase.schedule()
@@ -117,6 +129,8 @@ def main():
     print(f"model_offset_fc = {model.offset * 1e15:.5f}")
     print(f"model_worst_phase_ps = {worst_phase * 1e12:.1f}")
     print(f"model_error_pct = {error:.4f}")
+    print(f"timing_leave_one_out_ps = {worst_shift * 1e12:.4f}")
+    print(f"timing_leave_one_out_fc = {worst_shift_charge * 1e15:.5f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,8 @@ module phase_model;
   real        value;
 
   ledtrim_pump pump (
-      .ref_clk, .div_clk, .pfd_en(1'b1), .pump(1'b0), .cal(1'b0), .trim, .vout, .up, .dn, .charge, .cycles
+      .ref_clk, .div_clk, .pfd_en(1'b1), .pump(1'b0), .cal(1'b0), .trim, .offset(2'b00), .vout, .up, .dn, .charge,
+      .cycles
   );
 
   // Write each finished cycle's charge

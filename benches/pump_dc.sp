@@ -31,7 +31,7 @@ xit2 t2_in 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_4
 xit3 t3_in 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_4
 
 * core with S1 closed onto the held VCTRL, S3 holding VCAL at VHALF
-xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 out vdd 0 ledtrim_core
+xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 offset0 offset1 out vdd 0 ledtrim_core
 xroute out vctrl vcal vref vhalf cal pre vdd 0 cal_route
 rhalf vhalf_source vhalf 10k
 vhalf vhalf_source 0 {vdd/2}
@@ -39,6 +39,10 @@ vctrl vctrl 0 {vdd/2}
 
 * reads 1 in a mismatch sample
 vsample sample 0 {MC_MM_SWITCH}
+
+* offset off, its drivers placed last so that the other instances keep their mismatch draws
+xioff0 vdd 0 0 vdd vdd offset0 sky130_fd_sc_hd__inv_4
+xioff1 vdd 0 0 vdd vdd offset1 sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1

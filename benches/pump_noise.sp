@@ -24,7 +24,7 @@ xit2 vdd 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_4
 xit3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_4
 
 * core with OUT held at VDD/2; hsense reads the current into the source as 1 V per A
-xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 out vdd 0 ledtrim_core
+xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 offset0 offset1 out vdd 0 ledtrim_core
 vout out 0 {vdd/2}
 hsense sense 0 vout 1
 
@@ -36,6 +36,10 @@ rload res_node 0 1e9
 vres_dc res_dc 0 1
 xres_dc res_dc 0 0 sky130_fd_pr__res_high_po_0p35 L=49.3 mult=1 m=1
 btemperature celsius 0 v = temper
+
+* offset off
+xioff0 vdd 0 0 vdd vdd offset0 sky130_fd_sc_hd__inv_4
+xioff1 vdd 0 0 vdd vdd offset1 sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1

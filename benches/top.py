@@ -44,10 +44,15 @@ def compile_host(folder):
 
 
 def macro():
-    """Supplies, ledtrim_analog and the varactor that stands for the VCO."""
+    """Supplies, ledtrim_analog with the offset off, and the varactor that stands for the VCO.
+
+    The main function, (Q(+2 ns) - Q(-2 ns)) / 2, counts DN's charge on both
+    sides, so an offset would add half of its current to it.
+    """
     return [decks.supplies(), f".include {decks.ANALOG}",
-            "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD 0 ledtrim_analog",
-            VARACTOR]
+            "xana IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 CMP VCTRL VDD 0 "
+            "ledtrim_analog",
+            VARACTOR] + [decks.buffered(pin.lower(), pin, "0").strip() for pin in decks.OFFSET]
 
 
 def reference_buffer():

@@ -28,8 +28,12 @@ xit2 vdd 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_4
 xit3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_4
 
 * core with OUT held at VDD/2; i(vout) is UP positive, DN negative
-xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 out vdd 0 ledtrim_core
+xcore iref upb dn up dnb cal trim0 trim1 trim2 trim3 offset0 offset1 out vdd 0 ledtrim_core
 vout out 0 {vdd/2}
+
+* offset off
+xioff0 vdd 0 0 vdd vdd offset0 sky130_fd_sc_hd__inv_4
+xioff1 vdd 0 0 vdd vdd offset1 sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1

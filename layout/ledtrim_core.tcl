@@ -77,6 +77,14 @@ set devices {
     discharge.XM3  nfet_01v8      6.51  0.15  4   DR      VDD     VSS     VSS
     discharge.XM4  nfet_01v8      0.5   2     1   XN      DG      DS      VSS
     discharge.XM5  nfet_01v8      0.42  0.15  1   DS      DN      VSS     VSS
+    offset.XMCN    nfet_01v8      0.42  0.15  1   CALB    CAL     VSS     VSS
+    offset.XMCP    pfet_01v8      0.84  0.15  1   CALB    CAL     VDD     VDD
+    offset.XMAS    nfet_01v8      6     1.2   4   OUT     VBN     SOA     VSS
+    offset.XMAE1   nfet_01v8      4     0.15  1   SOA     OFFSET0 EA      VSS
+    offset.XMAE2   nfet_01v8      4     0.15  1   EA      CALB    SN      VSS
+    offset.XMBS    nfet_01v8      6     1.2   6   OUT     VBN     SOB     VSS
+    offset.XMBE1   nfet_01v8      6     0.15  1   SOB     OFFSET1 EB      VSS
+    offset.XMBE2   nfet_01v8      6     0.15  1   EB      CALB    SN      VSS
 }
 
 # MIM units: name, side (um), top plate, bottom plate, column and row of each unit in the grid
@@ -90,7 +98,7 @@ set capacitors {
     discharge.XC1  31.6  DG      VSS  {2 0}
 }
 
-set ports {IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS}
+set ports {IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 OUT VDD VSS}
 
 # Net classes for the track order of a channel
 set cascode_nodes {XP XPD XND XN}
@@ -99,7 +107,7 @@ set switch_lines {UP UPB DN DNB}
 set bias_nets {IREF VBP VBN VCP VCN CG DG}
 
 # Side-zone risers from the blocks outwards: switch lines and bias nodes have a supply between them
-set zone_left  {OUT VSPOFF TRIM0B TRIM1B TRIM2B TRIM3B TRIM0 TRIM1 TRIM2 TRIM3 CAL UPB UP VDD VSS CG}
+set zone_left  {OUT VSPOFF TRIM0B TRIM1B TRIM2B TRIM3B TRIM0 TRIM1 TRIM2 TRIM3 CAL UPB UP VDD VSS CG OFFSET0 OFFSET1 CALB}
 set zone_right {VSNOFF DN DNB VSS VDD IREF VCN DG VBN VCP VBP QN SN0 QA QB SA SB}
 
 # Risers between an array and its side devices, so that the switched nodes stay local
@@ -351,9 +359,9 @@ set nmos_rows [list \
     [list {} [mirror_row discharge.XM2 discharge.XM4] {discharge.XM5 discharge.XM3} outer] \
     [list {} $nedge {}] \
     [list {pump.XM19 pump.XM21 pump.XM32} $nrow {pump.XM33 pump.XM25 pump.XM27}] \
-    [list {} $nrow {}] \
+    [list {offset.XMBS offset.XMBE1 offset.XMAS offset.XMAE1 offset.XMBE2 offset.XMAE2} $nrow {}] \
     [list {} $nedge {}] \
-    [list {pump.XM11 pump.XM13 pump.XM15 trim.XMI0N trim.XMI1N trim.XMI2N trim.XMI3N charge.XM1 charge.XM6} \
+    [list {offset.XMCN pump.XM11 pump.XM13 pump.XM15 trim.XMI0N trim.XMI1N trim.XMI2N trim.XMI3N charge.XM1 charge.XM6} \
         {} {pump.XM1 pump.XM2 pump.XM3 pump.XM36 pump.XM37}]]
 set trim_switches {trim.XMT0 trim.XMT1 trim.XMT2 trim.XMT3 trim.XMTH}
 foreach slice {0 1 2 3 H} {lappend trim_switches trim.XMB$slice trim.XMA$slice}
@@ -367,7 +375,7 @@ set pmos_rows [list \
     [list [concat charge.XM4 charge.XM2 [mirror_row charge.XM3 charge.XM5]] [band pump.XM17 upper] {}] \
     [list {} [band pump.XM23 upper] {}] \
     [list {} [band pump.XM9 upper] {}] \
-    [list {trim.XMI0P trim.XMI1P trim.XMI2P trim.XMI3P} [band pump.XM6 upper] {discharge.XM1}] \
+    [list {offset.XMCP trim.XMI0P trim.XMI1P trim.XMI2P trim.XMI3P} [band pump.XM6 upper] {discharge.XM1}] \
     [list {} $pedge {}]]
 
 # Start the cell
@@ -617,7 +625,8 @@ lassign [bounds $shapes {^metal3$}] x1 y1 x2 y2
 set pitch_x [expr {$x2 - $x1 + 4.0}]
 set pitch_y [expr {$y2 - $y1 + 1.5}]
 set grid_x [expr {($outer_left + $outer_right - $columns * $pitch_x + 4.0) / 2}]
-set grid_y [expr {($top - $rows * $pitch_y + 1.5) / 2}]
+# lift the grid so that XC9's XP connection lands inside the grid's one empty slot (column 0, row 3)
+set grid_y [expr {($top - $rows * $pitch_y + 1.5) / 2 + 3.0}]
 set band_high [expr {max($top, $grid_y + $rows * $pitch_y) + 2.0}]
 set band_low [expr {min(0, $grid_y) - 2.0}]
 proc band_y {net} {

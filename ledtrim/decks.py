@@ -7,6 +7,9 @@ from ledtrim import measure, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "spice" / "ledtrim_analog.spice"
 TRIM = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
+OFFSET = ("OFFSET0", "OFFSET1")
+DEFAULT_OFFSET = 1
+CORE = "xcore IREF UPB DN UP DNB {cal} TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 OUT VDD 0 ledtrim_core\n"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_2"
 
@@ -44,14 +47,26 @@ def code_levels(code, vdd="{vdd}"):
     return {pin: (vdd if code >> bit & 1 else "0") for bit, pin in enumerate(TRIM)}
 
 
-def core_at_mid(cal=0):
-    """ledtrim_core with UP and DN held on and OUT held at VDD/2, TRIM on buffered sources."""
-    lines = [supplies()]
-    lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
+def offset_levels(setting, vdd="{vdd}"):
+    """Logic levels of OFFSET1..OFFSET0 for a setting from 0 (off) to 3."""
+    if setting not in range(4):
+        raise measure.MeasureError(f"offset setting {setting} is not 0 to 3")
+    return {pin: (vdd if setting >> bit & 1 else "0") for bit, pin in enumerate(OFFSET)}
+
+
+def core(cal="CAL"):
+    """The ledtrim_core instance of the command benches, its CAL pin on the named node."""
+    return CORE.format(cal=cal)
+
+
+def core_at_mid(cal=0, offset=0):
+    """ledtrim_core with UP and DN held on and OUT held at VDD/2, TRIM and OFFSET on buffered sources."""
+    lines = [supplies(), core()]
     lines.append(buffered("upb", "UPB", "0") + buffered("up", "UP", "{vdd}"))
     lines.append(buffered("dn", "DN", "{vdd}") + buffered("dnb", "DNB", "0"))
     lines.append(buffered("cal", "CAL", "{vdd}" if cal else "0"))
     lines += [buffered(pin.lower(), pin, "0") for pin in TRIM]
+    lines += [buffered(pin.lower(), pin, level) for pin, level in offset_levels(offset).items()]
     lines.append("vhold OUT 0 dc {vdd/2}\n")
     return "".join(lines)
 

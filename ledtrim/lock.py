@@ -140,3 +140,31 @@ def noise_parts(vectors, index):
         else:
             other += power
     return flicker, other
+
+
+def slope(delays, charges):
+    """Net charge per cycle against DIV's delay in C/s, from the last two runs of a search."""
+    if len(delays) < 2 or len(delays) != len(charges):
+        raise MeasureError("a slope needs two runs, each with its charge")
+    (d0, d1), (q0, q1) = delays[-2:], charges[-2:]
+    if d1 == d0:
+        raise MeasureError("two runs at the same delay give no slope")
+    gain = (q1 - q0) / (d1 - d0)
+    if not gain > 0:
+        raise MeasureError(f"the charge falls as DIV lags ({gain * 1e6:.3f} uA), so the pump's sign is wrong")
+    return gain
+
+
+def step_along(delay, charge, gain):
+    """DIV delay of zero net charge, one step from a run along a known slope in C/s."""
+    if not gain > 0:
+        raise MeasureError(f"a slope of {gain * 1e6:.3f} uA can't take a step toward lock")
+    return delay - charge / gain
+
+
+def step_across(time, value, edge, guard):
+    """Change of a waveform from guard before an edge to guard after it."""
+    if edge - guard < time[0] or edge + guard > time[-1]:
+        raise MeasureError(f"the edge at {edge:.4g} s and its guard lie outside the waveform")
+    return measure.sample(time, value, edge + guard) - measure.sample(time, value, edge - guard)
+

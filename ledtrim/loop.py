@@ -53,6 +53,36 @@ def open_loop(frequency, r1, c1, c2, gain, n):
     return gain * KVCO * filter_impedance(frequency, r1, c1, c2) / (s * n)
 
 
+def closed_loop(frequency, r1, c1, c2, gain, n):
+    """Closed-loop gain G / (1 + G) from the divider's phase to the VCO's phase over N."""
+    loop_gain = open_loop(frequency, r1, c1, c2, gain, n)
+    return loop_gain / (1 + loop_gain)
+
+
+def mash_noise(frequency, r1, c1, c2, gain, n):
+    """Phase noise L(f) in dBc/Hz of the linear loop driven by the MASH 1-1-1's quantization alone.
+
+    The modulator divides by N_int + K / 2^20 + (1 - z^-1)^3 e3, with e3 the
+    third stage's error, uniform over one count (variance 1/12) and white at
+    F_REF. The DIV edge is late by the running sum of the excess counts,
+    (1 - z^-1)^2 e3 VCO cycles, a phase of 2 pi / N times that at the PFD. The
+    loop takes PFD phase to VCO phase as N G / (1 + G), so the VCO's phase is
+    2 pi (1 - z^-1)^2 e3 G / (1 + G) and, single-sideband,
+
+        L(f) = S_phi(f) / 2 = (2 pi)^2 (2 sin(pi f / F_REF))^4 |G / (1 + G)|^2 / (12 F_REF)
+
+    with G from open_loop. The PFD samples once a REF cycle and G is taken in
+    continuous time, which holds well below F_REF (100 kHz is 2 % of it).
+    """
+    if not 0 < frequency < F_REF / 2:
+        raise MeasureError(f"an offset of {frequency:g} Hz lies outside 0 to F_REF / 2")
+    if min(r1, c1, c2, gain, n) <= 0:
+        raise MeasureError("the linear loop needs a positive R1, C1, C2, pump gain and divide ratio")
+    shaping = (2 * math.sin(math.pi * frequency / F_REF)) ** 4
+    density = (2 * math.pi) ** 2 * shaping * abs(closed_loop(frequency, r1, c1, c2, gain, n)) ** 2 / (12 * F_REF)
+    return 10 * math.log10(density)
+
+
 def crossover(r1, c1, c2, gain, n):
     """Unity-gain frequency in Hz of the open loop and its phase margin in degrees."""
     low, high = 1e2, 1e9
@@ -97,11 +127,6 @@ def filter_resistance(corner, folder, c2):
     if not 10e3 < r1 < 10e6:
         raise MeasureError(f"filter resistance out of range: {r1:.4g} ohm")
     return r1, c1
-
-
-def doubled_parameters(text):
-    """A pump parameter file with the UP-DN mismatch of every DC row doubled: I_UP' = I_DN + 2 (I_UP - I_DN)."""
-    return pump_model.rewrite_up(text, lambda volts, up, dn: dn + 2 * (up - dn))
 
 
 def read_parameters(path):
@@ -214,12 +239,13 @@ def run_all(program, runs, workers):
 
 
 def analyse(path, fraction, rate=F_REF):
-    """Spectrum, worst spur and lock figures of one loop record.
+    """Spectrum, worst spur, phase noise and lock figures of one loop record.
 
-    The worst spur is the larger of any tone that stands clear of the noise and
-    the lobe levels at the first fractional harmonics, where a fractional spur
-    must fall. A harmonic under the noise reads as the noise in its lobe, an
-    upper bound.
+    The worst spur is the largest tone that find_spurs reports. Where none
+    passes, it is the largest resolution bound at the first fractional
+    harmonics, where a fractional spur must fall, flagged by worst_clear False:
+    no tone at those harmonics stands above that level. Harmonics within the
+    lowest searched bins of a half record (DC for an integer word) hold no bound.
     """
     phase, vctrl, offset = spectrum.read_record(path)
     if phase.size > 2 * DRIFT_SPAN:
@@ -229,16 +255,42 @@ def analyse(path, fraction, rate=F_REF):
     else:
         drift = float("nan")
     found = spectrum.phase_spectrum(phase, rate)
-    spurs = spectrum.find_spurs(found)
-    candidates = [(spur.dbc, spur.frequency, True) for spur in spurs]
+    spurs = spectrum.find_spurs(phase, rate)
+
+    # Bound every harmonic that holds no tone
+    half_resolution = 2 * found.resolution
+    lowest = spectrum.LOWEST_BIN * half_resolution
+    highest = rate / 2 - (spectrum.LOBE + 2) * half_resolution
+    bounds = []
     for frequency in fractional_frequencies(fraction):
-        index = int(round(frequency / found.resolution))
-        if spectrum.LOWEST_BIN <= index < found.power.size - spectrum.LOBE:
-            level = spectrum.dbc(spectrum.tone_power(found, index))
-            clear = any(abs(spur.frequency - found.frequency[index]) < found.resolution / 2 for spur in spurs)
-            candidates.append((level, float(found.frequency[index]), clear))
-    if not candidates:
-        raise MeasureError(f"no spur candidate in {path}")
-    worst = max(candidates)
-    return {"spectrum": found, "spurs": spurs, "worst_dbc": worst[0], "worst_hz": worst[1], "worst_clear": worst[2],
+        if not lowest <= frequency <= highest:
+            continue
+        if any(abs(spur.frequency - frequency) <= half_resolution for spur in spurs):
+            continue
+        bounds.append(spectrum.resolution_bound(phase, rate, frequency))
+    bound = max(bounds, key=lambda item: item.dbc) if bounds else None
+
+    if spurs:
+        worst_dbc, worst_hz, worst_clear = spurs[0].dbc, spurs[0].frequency, True
+    elif bound is not None:
+        worst_dbc, worst_hz, worst_clear = bound.dbc, bound.frequency, False
+    else:
+        raise MeasureError(f"no tone in {path} and no fractional harmonic of {fraction} to bound")
+    return {"spectrum": found, "spurs": spurs, "worst_dbc": worst_dbc, "worst_hz": worst_hz, "worst_clear": worst_clear,
+            "bounds": bounds, "bound_dbc": bound.dbc if bound else float("nan"),
+            "bound_hz": bound.frequency if bound else float("nan"),
+            "noise": spectrum.phase_noise(found, spurs),
             "lock_ps": float(numpy.mean(offset)) * 1e12, "vctrl": float(numpy.mean(vctrl)), "drift": drift}
+
+
+def worst_word(results, offset):
+    """Word (N_int, K) of the largest tone at an offset setting, or of the largest bound where no word holds a tone.
+
+    results maps (offset, N_int, K) to what analyse() returns.
+    """
+    keys = [key for key in results if key[0] == offset]
+    if not keys:
+        raise MeasureError(f"no loop run at offset setting {offset}")
+    tones = [key for key in keys if results[key]["worst_clear"]]
+    chosen = max(tones or keys, key=lambda key: results[key]["worst_dbc"])
+    return chosen[1:]

@@ -39,17 +39,19 @@ EXTRA_WIDTHS = (0.1e-9, 0.5e-9, 2e-9, 5e-9, 20e-9)
 WINDOW_LEAD = 10e-9
 MAX_STEP = 2e-9
 TIME_CONSTANTS = numpy.geomspace(0.1e-9, 100e-9, 1200)
+OFFSET_RATIOS = ("offset_ratio_1", "offset_ratio_2", "offset_ratio_3")
+DOUBLED = ("charge", "gain", "excess", "carry", "level")
 
 
 def pfd_and_core(code, up_pins=("UP", "UPB"), dn_pins=("DN", "DNB")):
     """pfd driving the core with OUT held at VDD/2; a branch's pins may be cut from the pfd and held off."""
     lines = [decks.supplies()]
     lines.append(f"xpfd REF DIV PFD_EN PUMP {up_pins[0]} {up_pins[1]} {dn_pins[0]} {dn_pins[1]} VDD 0 pfd\n")
-    lines.append("xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n")
+    lines.append(decks.core())
     lines.append("vhold OUT 0 dc {vdd/2}\n")
     lines.append(decks.clock_drivers())
     lines.append("vcal CAL 0 dc 0\n")
-    for pin, level in decks.code_levels(code).items():
+    for pin, level in (decks.code_levels(code) | decks.offset_levels(0)).items():
         lines.append(f"v{pin.lower()} {pin} 0 dc {level}\n")
     if up_pins != ("UP", "UPB"):
         lines.append("vup_off UP 0 dc 0\nvupb_off UPB 0 dc {vdd}\n")
@@ -73,18 +75,20 @@ def varied_clock(starts, highs, vdd):
 
 
 def dc_tables(corner, folder, code):
-    """I_UP and I_DN against OUT at the code, and the DAC step and half-LSB slice at VDD/2.
+    """I_UP and I_DN against OUT at the code, the DAC step, the half-LSB slice and the offset ratios at VDD/2.
 
     Currents are positive into OUT for UP and out of OUT for DN, and i(vhold) is the current into OUT. The DAC step is
-    signed per code. The slice is part of UP while CAL is low and off while it is high.
+    signed per code. The slice is part of UP while CAL is low and off while it is high. Each offset ratio is DN's
+    current at that setting over DN's current with the offset off, less one.
     """
     low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
     lines = [decks.supplies(),
-             "xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD 0 ledtrim_core\n",
+             decks.core(),
              decks.buffered("upb", "UPB", "0"), decks.buffered("up", "UP", "{vdd}"),
              decks.buffered("dn", "DN", "{vdd}"), decks.buffered("dnb", "DNB", "0"),
              decks.buffered("cal", "CAL", "0")]
     lines += [decks.buffered(pin.lower(), pin, level) for pin, level in decks.code_levels(code, corner.vdd).items()]
+    lines += [decks.buffered(pin.lower(), pin, level) for pin, level in decks.offset_levels(0, corner.vdd).items()]
     lines.append("vhold OUT 0 dc {vdd/2}\n")
 
     def branches(up, dn):
@@ -108,10 +112,16 @@ def dc_tables(corner, folder, code):
     # Turn the half-LSB slice off with CAL
     control += set_code(code) + [f"alter vcal dc = {corner.vdd}", "op", "let sliced = i(vhold)",
                                  "echo \"up_cal = $&sliced\""]
+
+    # DN alone at each offset setting, CAL low
+    control += [f"alter vcal dc = 0"] + branches(0, 1)
+    for setting in range(4):
+        control += [f"alter v{pin.lower()} dc = {level}" for pin, level in decks.offset_levels(setting, corner.vdd).items()]
+        control += ["op", f"let dn_setting = -i(vhold)", f"echo \"dn_setting{setting} = $&dn_setting\""]
     control += [".endc", ".end"]
     deck = "* pump model DC tables\n" + corner.preamble() + "".join(lines) + "\n".join(control) + "\n"
     found, _ = spice.run(folder, "model_dc", deck)
-    for name in ("up_mid", "up_stepped", "up_cal"):
+    for name in ("up_mid", "up_stepped", "up_cal") + tuple(f"dn_setting{setting}" for setting in range(4)):
         if name not in found:
             raise MeasureError(f"model DC run printed no {name}")
 
@@ -123,7 +133,11 @@ def dc_tables(corner, folder, code):
         raise MeasureError("the UP and DN sweeps do not share their voltages")
     lsb = (found["up_stepped"] - found["up_mid"]) * (1 if neighbour > code else -1)
     half = found["up_mid"] - found["up_cal"]
-    return {"volts": tables["up"][0], "up": tables["up"][1], "dn": tables["dn"][1], "lsb": lsb, "half": half}
+    if not found["dn_setting0"] > 0:
+        raise MeasureError(f"DN's current with the offset off reads {found['dn_setting0']:.4g} A")
+    ratios = {name: found[f"dn_setting{setting}"] / found["dn_setting0"] - 1
+              for setting, name in enumerate(OFFSET_RATIOS, start=1)}
+    return {"volts": tables["up"][0], "up": tables["up"][1], "dn": tables["dn"][1], "lsb": lsb, "half": half} | ratios
 
 
 def read_print(path, name):
@@ -191,6 +205,16 @@ def zero_phase(corner, folder, code):
             "offset": offsets[-1], "offset_drift": offsets[-1] - offsets[-2]}
 
 
+def transfer_schedule(errors=TRANSFER_ERRORS):
+    """Phase error of every cycle of the pfd run and the REF and DIV rising edges."""
+    phases = [0.0] * TRANSFER_SETTLE
+    for error in errors:
+        phases += [error, 0.0]
+    ref = [PERIOD / 2 + index * PERIOD for index in range(len(phases))]
+    div = [edge + error for edge, error in zip(ref, phases)]
+    return phases, ref, div
+
+
 def pfd_transfer(corner, folder, code, zero, errors=TRANSFER_ERRORS):
     """On-times of UP and DN at the core's pins against phase error, from the pfd and core in normal use.
 
@@ -198,11 +222,7 @@ def pfd_transfer(corner, folder, code, zero, errors=TRANSFER_ERRORS):
     reference for the next error. Returns a list of (error, UP on-time
     change, DN on-time change) in seconds.
     """
-    phases = [0.0] * TRANSFER_SETTLE
-    for error in errors:
-        phases += [error, 0.0]
-    ref = [PERIOD / 2 + index * PERIOD for index in range(len(phases))]
-    div = [edge + error for edge, error in zip(ref, phases)]
+    phases, ref, div = transfer_schedule(errors)
     stimulus = (clock("vref_pwl", "ref_pwl", ref, corner.vdd) + clock("vdiv_pwl", "div_pwl", div, corner.vdd)
                 + "vpfd_en PFD_EN 0 pwl(0 0 150n 0 150.1n {vdd})\nvpump PUMP 0 dc 0\n")
     stop = ref[-1] + PERIOD / 2
@@ -210,7 +230,19 @@ def pfd_transfer(corner, folder, code, zero, errors=TRANSFER_ERRORS):
     edges = ref + div + [max(a, b) + reset - 0.3e-9 for a, b in zip(ref, div) for reset in resets]
     table = transient(corner, folder, "model_transfer", pfd_and_core(code), stimulus, stop,
                       ["v(UPB)", "v(DN)", "i(vhold)"], edges)
-    time, half = table["time"], corner.vdd / 2
+    return transfer_on_times(table, corner.vdd, errors)
+
+
+def read_transfer(folder, vdd, errors=TRANSFER_ERRORS):
+    """The pfd run's on-time changes, read again from its waveform model_transfer.txt in folder."""
+    table = measure.read_table(pathlib.Path(folder) / "model_transfer.txt", ["time", "v(UPB)", "v(DN)"])
+    return transfer_on_times(table, vdd, errors)
+
+
+def transfer_on_times(table, vdd, errors=TRANSFER_ERRORS):
+    """(error, UP on-time change, DN on-time change) of every error in the pfd run's waveforms."""
+    phases, ref, _ = transfer_schedule(errors)
+    time, half = table["time"], vdd / 2
 
     def on_times(edge):
         up_on = measure.crossing(time, table["v(UPB)"], half, False, edge - 6e-9)
@@ -228,14 +260,13 @@ def pfd_transfer(corner, folder, code, zero, errors=TRANSFER_ERRORS):
     return found
 
 
-def fit_transfer(points):
-    """Shift of each branch's on-time against phase error, s(d) = -S (1 - exp(-|d| / tau)) + k |d|.
+def transfer_curves(points):
+    """Shift of each branch's on-time beyond the phase error itself against |d|, by branch and role.
 
-    A branch leads when its clock edge comes first. For each branch and role the
-    three errors of one sign give S, tau and k: tau from a grid, S and k by least
-    squares. Returns the parameters by name, such as shift_up_lead_size.
+    A branch leads when its clock edge comes first. Every curve needs at least
+    three distinct errors, and every value must be finite.
     """
-    found = {}
+    curves = {}
     for branch, column in (("up", 1), ("dn", 2)):
         for role in ("lead", "lag"):
             leads = (lambda error: error > 0) if branch == "up" else (lambda error: error < 0)
@@ -243,20 +274,82 @@ def fit_transfer(points):
                       for point in points if (leads(point[0]) if role == "lead" else not leads(point[0]))]
             if len(chosen) < 3:
                 raise MeasureError(f"the pfd run gives {len(chosen)} on-times for {branch} as {role}, not 3")
-            error = numpy.array([value for value, _ in chosen])
-            shift = numpy.array([value for _, value in chosen])
-            best = None
-            for tau in TRANSFER_TIME_CONSTANTS:
-                basis = numpy.stack([-(1 - numpy.exp(-error / tau)), error], axis=1)
-                solution, _, _, _ = numpy.linalg.lstsq(basis, shift, rcond=None)
-                residual = float(numpy.sum((basis @ solution - shift) ** 2))
-                if best is None or residual < best[0]:
-                    best = (residual, tau, solution)
-            _, tau, (size, slope) = best
-            found[f"shift_{branch}_{role}_size"] = float(size)
-            found[f"shift_{branch}_{role}_tau"] = float(tau)
-            found[f"shift_{branch}_{role}_slope"] = float(slope)
+            if not all(math.isfinite(value) for pair in chosen for value in pair):
+                raise MeasureError(f"an on-time of {branch} as {role} is not finite")
+            magnitudes = [value for value, _ in chosen]
+            if min(magnitudes) <= 0 or len(set(magnitudes)) != len(magnitudes):
+                raise MeasureError(f"the phase errors of {branch} as {role} repeat or include zero")
+            curves[(branch, role)] = (numpy.array(magnitudes), numpy.array([value for _, value in chosen]))
+    return curves
+
+
+def shift_basis(error, tau):
+    """Columns of s(d) = -S (1 - exp(-|d| / tau)) + k |d| that multiply S and k."""
+    return numpy.stack([-(1 - numpy.exp(-error / tau)), error], axis=1)
+
+
+def fit_shift(error, shift):
+    """S, tau and k of one shift curve: tau from a grid, S and k by least squares."""
+    best = None
+    for tau in TRANSFER_TIME_CONSTANTS:
+        basis = shift_basis(error, tau)
+        solution, _, _, _ = numpy.linalg.lstsq(basis, shift, rcond=None)
+        residual = float(numpy.sum((basis @ solution - shift) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    _, tau, (size, slope) = best
+    return float(size), float(tau), float(slope)
+
+
+def fit_transfer(points):
+    """Shift of each branch's on-time against phase error, s(d) = -S (1 - exp(-|d| / tau)) + k |d|.
+
+    For each branch and role the three errors of one sign give S, tau and k,
+    so the curve passes through its three points as closely as the grid of tau
+    allows. Returns the parameters by name, such as shift_up_lead_size.
+    """
+    found = {}
+    for (branch, role), (error, shift) in transfer_curves(points).items():
+        size, tau, slope = fit_shift(error, shift)
+        found[f"shift_{branch}_{role}_size"] = size
+        found[f"shift_{branch}_{role}_tau"] = tau
+        found[f"shift_{branch}_{role}_slope"] = slope
     return found
+
+
+def leave_one_out(points, gains):
+    """Each on-time point of the timing fit predicted from the other points of its curve.
+
+    For every branch and role, each error is left out in turn and S and k are
+    solved from the points that are left (exactly, when two are left). Two
+    points can't fix tau as well. The fit through all three would let the
+    left-out point choose tau, and the prediction would then miss by no more
+    than the grid of tau allows, so tau is held at the full fit of the other
+    branch in the same role, which shares no waveform with the left-out point.
+    gains holds each branch's charge per unit on-time by branch ("up", "dn"),
+    which turns a timing error into charge. Returns the rows (branch, role,
+    left-out error, predicted shift, measured shift, timing error, charge
+    error) in seconds and coulombs, each error being predicted minus measured,
+    and the largest timing and charge errors in magnitude.
+    """
+    for branch in ("up", "dn"):
+        gain = gains.get(branch)
+        if gain is None or not math.isfinite(gain) or gain <= 0:
+            raise MeasureError(f"no usable gain of {branch} to turn timing into charge")
+    curves = transfer_curves(points)
+    taus = {key: fit_shift(error, shift)[1] for key, (error, shift) in curves.items()}
+    rows = []
+    for (branch, role), (error, shift) in curves.items():
+        tau = taus[("dn" if branch == "up" else "up", role)]
+        for left in range(error.size):
+            kept = numpy.arange(error.size) != left
+            solution, _, _, _ = numpy.linalg.lstsq(shift_basis(error[kept], tau), shift[kept], rcond=None)
+            predicted = float((shift_basis(error[left:left + 1], tau) @ solution)[0])
+            miss = predicted - float(shift[left])
+            rows.append((branch, role, float(error[left]), predicted, float(shift[left]), miss, miss * gains[branch]))
+    worst_time = max(abs(row[5]) for row in rows)
+    worst_charge = max(abs(row[6]) for row in rows)
+    return rows, worst_time, worst_charge
 
 
 def forced_branch(corner, folder, code, branch, width):
@@ -340,6 +433,9 @@ def extract(corner, folder, code):
               f"DN on {zero['t_clk_dn'] * 1e9:.3f} ns after DIV for {zero['t_reset_dn'] * 1e9:.3f} ns, "
               f"offset {zero['offset'] * 1e15:.3f} fC ({zero['offset_drift'] * 1e15:+.4f} fC from the cycle before)")
     found = {"vdd": corner.vdd, "code": code, "lsb": dc["lsb"], "cal_step": -dc["half"]}
+    found.update({key: dc[key] for key in OFFSET_RATIOS if key in dc})
+    spice.log("offset ratios of DN at VDD/2: " + ", ".join(f"setting {index} {dc[key]:.4f}"
+                                                       for index, key in enumerate(OFFSET_RATIOS, start=1) if key in dc))
     found.update({key: zero[key] for key in ("t_clk_up", "t_clk_dn", "offset")})
     # Shift of the on-times against phase error in normal use
     transfer = pfd_transfer(corner, folder, code, zero)
@@ -428,7 +524,16 @@ def shared_extract(corner, folder, code, bench):
 
 
 def write_parameters(path, found, source):
-    """The model's parameter file: one name and value a line, DC rows as dc V I_UP I_DN."""
+    """The model's parameter file: one name and value a line, DC rows as dc V I_UP I_DN.
+
+    The offset ratios go in when all three are there, and a file with only
+    some of them is refused.
+    """
+    ratios = [key for key in OFFSET_RATIOS if key in found]
+    if ratios and len(ratios) != len(OFFSET_RATIOS):
+        raise MeasureError(f"the parameters hold {', '.join(ratios)} but not every offset ratio")
+    if not all(math.isfinite(found[key]) for key in ratios):
+        raise MeasureError("an offset ratio is not finite")
     lines = [f"# ledtrim_pump parameters written by {source}"]
     for key, value in found.items():
         if key != "dc":
@@ -437,21 +542,25 @@ def write_parameters(path, found, source):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_phase_model(folder, phases, vout, code):
-    """Charge per cycle of the model driven through a phase schedule, from the parameter file pump.par in folder."""
+def run_phase_model(folder, phases, vout, code, bench=PHASE_BENCH, arguments=()):
+    """Charge per cycle of the model driven through a phase schedule, from the parameter file pump.par in folder.
+
+    bench is the testbench that drives the model, and arguments go to it as
+    plusargs after the schedule and the charge file.
+    """
     folder = pathlib.Path(folder)
     if not (folder / "pump.par").is_file():
         raise MeasureError(f"no pump.par in {folder}")
     schedule = folder / "model_schedule.txt"
     schedule.write_text(f"{vout:.6f} {code}\n" + "".join(f"{value:.6e}\n" for value in phases))
     program = folder / "phase_model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(MODEL), str(PHASE_BENCH)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(MODEL), str(bench)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
     spice.log("vvp phase_model.vvp ...")
-    done = subprocess.run(["vvp", "-n", program.name, f"+schedule={schedule.name}", "+charges=model_charge.txt"],
-                          cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", program.name, f"+schedule={schedule.name}", "+charges=model_charge.txt"]
+                          + list(arguments), cwd=folder, capture_output=True, text=True)
     (folder / "phase_model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"the model run failed; see {folder / 'phase_model.log'}")
@@ -510,5 +619,47 @@ def rewrite_up(text, current):
             except ValueError as error:
                 raise MeasureError(f"bad dc row: {line}") from error
             line = f"dc {words[1]} {current(volts, up, dn):.12e} {words[3]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def double_mismatch(text):
+    """The parameter file with the pump's UP-DN mismatch doubled about DN, X_UP' = X_DN + 2 (X_UP - X_DN).
+
+    This applies to the current of every DC row and to UP's charge at W0
+    (charge), its charge per unit on-time (gain), the part of that which decays
+    (excess), its carry-over (carry) and its DC current at VDD/2 (level).
+    level follows the DC rows so that UP's scale stays 1 at VDD/2, where the
+    dynamic rows then carry the mismatch alone instead of twice. tau keeps UP's
+    value, so the mismatch of the slope is doubled exactly at W0 (gain plus
+    excess) and far beyond it (gain), and nearly in between. charge holds the
+    small difference of the two W0 as well, and it is doubled with it. The
+    offset takes the added charge mismatch, so that the static term, the part
+    of the zero-phase charge that the branch charges leave out, stays as it
+    was. The PFD's delays, reset widths and on-time shifts, the LSB and the
+    CAL step stay: they belong to the PFD and the DAC, not to the mismatch of
+    the branch currents, and the loop runs them as measured.
+    """
+    values, _ = parse_parameters(text)
+    try:
+        numbers = {f"{name}_{branch}": float(values[f"{name}_{branch}"]) for name in DOUBLED for branch in ("up", "dn")}
+        offset = float(values["offset"])
+    except KeyError as error:
+        raise MeasureError(f"the parameter file lacks {error}") from error
+    except ValueError as error:
+        raise MeasureError(f"the parameter file has an unreadable number: {error}") from error
+    if not all(math.isfinite(value) for value in list(numbers.values()) + [offset]):
+        raise MeasureError("the parameter file holds a value that is not finite")
+
+    # Double UP about DN
+    changed = {f"{name}_up": numbers[f"{name}_dn"] + 2 * (numbers[f"{name}_up"] - numbers[f"{name}_dn"])
+               for name in DOUBLED}
+    changed["offset"] = offset + changed["charge_up"] - numbers["charge_up"]
+    text = rewrite_up(text, lambda volts, up, dn: dn + 2 * (up - dn))
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in changed:
+            line = f"{words[0]} {changed[words[0]]:.12e}"
         lines.append(line)
     return "\n".join(lines) + "\n"

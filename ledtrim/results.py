@@ -19,7 +19,7 @@ SOURCES = {
     "s1": "schematic", "cref": "schematic", "pfd": "schematic", "comparator": "schematic",
     "cosim_smoke": "logic through d_cosim", "logic": "logic in Icarus with the model", "flow": "sky130_fd_sc_hd flow",
     "loop": "model", "pump_noise": "extracted core, .noise estimate", "turn_on": "extracted core, transient",
-    "lock": "extracted core, transient and .noise estimate",
+    "lock": "extracted core, transient and .noise estimate", "offset_dc": "extracted core",
 }
 MODEL_ROWS = {"model_agreement": "model against the extracted core"}
 NOT_ROWS = {"corners"}

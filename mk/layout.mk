@@ -3,7 +3,7 @@
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
-CORE_LEAVES := cp_core trim_dac comp_charge comp_discharge
+CORE_LEAVES := cp_core trim_dac comp_charge comp_discharge offset_dac
 
 .PHONY: layout
 

@@ -20,20 +20,22 @@ module ledtrim_loop;
 
   // Settings
   string  output_file, variant;
-  int     n_int, fraction, total_cycles, settle_cycles;
+  int     n_int, fraction, total_cycles, settle_cycles, offset_setting;
   real    r1, c1, c2, vdd, band_shift;
 
   // Pump and clocks
   logic       ref_clk = 1'b0;
   logic       div_clk = 1'b0;
   logic [3:0] trim = 4'd0;
+  logic [1:0] offset_code = 2'd0;
   logic       up, dn;
   real        vout;
   real        charge;
   int         cycles;
 
   ledtrim_pump pump (
-      .ref_clk, .div_clk, .pfd_en(1'b1), .pump(1'b0), .cal(1'b0), .trim, .vout, .up, .dn, .charge, .cycles
+      .ref_clk, .div_clk, .pfd_en(1'b1), .pump(1'b0), .cal(1'b0), .trim, .offset(offset_code), .vout, .up, .dn,
+      .charge, .cycles
   );
 
   // Filter and VCO state at t_state: V(C1), V(VCTRL) and the excess phase in VCO cycles
@@ -179,9 +181,13 @@ module ledtrim_loop;
     if (!$value$plusargs("c2=%f", c2)) $fatal(1, "ledtrim_loop: +c2= is needed");
     if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.8;
     if (!$value$plusargs("band_shift=%f", band_shift)) band_shift = 0.0;
+    if (!$value$plusargs("offset=%d", offset_setting)) offset_setting = 0;
     if (variant != "model" && variant != "ideal") $fatal(1, "ledtrim_loop: unknown variant %s", variant);
     if (fraction < 0 || fraction >= MODULUS || r1 <= 0.0 || c1 <= 0.0 || c2 <= 0.0)
       $fatal(1, "ledtrim_loop: bad fraction or filter values");
+    if (offset_setting < 0 || offset_setting > 3)
+      $fatal(1, "ledtrim_loop: offset setting %0d is not 0 to 3", offset_setting);
+    offset_code = offset_setting[1:0];
 
     // Set the trim code and the ideal pump's gain from the pump parameters
     read_pump(code, gain_up, gain_dn);
@@ -199,8 +205,8 @@ module ledtrim_loop;
     v2 = half;
     vout = half;
     tau = r1 * c1 * c2 / (c1 + c2);
-    $display("ledtrim_loop: N %0d + %0d/2^20, band %0d, %s pump, VCTRL settles near %.4f V", n_int, fraction, band,
-             variant, half + (f_target - f_band) / KVCO);
+    $display("ledtrim_loop: N %0d + %0d/2^20, band %0d, %s pump, offset setting %0d, VCTRL settles near %.4f V", n_int,
+             fraction, band, variant, offset_setting, half + (f_target - f_band) / KVCO);
 
     u = 0.0;
     fd_out = $fopen(output_file, "w");

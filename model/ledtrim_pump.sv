@@ -11,6 +11,7 @@ module ledtrim_pump #(
     input  logic       pump,
     input  logic       cal,
     input  logic [3:0] trim,
+    input  logic [1:0] offset,
     input  real        vout,
     output logic       up,
     output logic       dn,
@@ -42,7 +43,11 @@ module ledtrim_pump #(
   real width_dn = -1.0, charge_dn, gain_dn, excess_dn, tau_dn = -1.0, carry_dn, level_dn = 0.0;
 
   // Zero-phase charge at VDD/2 and the part of it that the branch charges leave out
-  real offset = 0.0, q_static;
+  real zero_charge = 0.0, q_static;
+
+  // DN slices of each offset setting, as a fraction of the DN current
+  real offset_ratio[1:3];
+  bit  has_ratio[1:3] = '{1'b0, 1'b0, 1'b0};
 
   // Cycle state
   real  up_on, dn_on, up_off, dn_off, pulse_start, ref_edge, div_edge;
@@ -55,7 +60,7 @@ module ledtrim_pump #(
     up = 1'b0;
     dn = 1'b0;
     read_parameters();
-    q_static = offset - (charge_up - charge_dn);
+    q_static = zero_charge - (charge_up - charge_dn);
   end
 
   // Parameter file, one name and value a line, DC rows as dc V I_UP I_DN
@@ -84,7 +89,10 @@ module ledtrim_pump #(
         else if (key == "cal_step") cal_step = value;
         else if (key == "t_clk_up") t_clk_up = value;
         else if (key == "t_clk_dn") t_clk_dn = value;
-        else if (key == "offset") offset = value;
+        else if (key == "offset") zero_charge = value;
+        else if (key == "offset_ratio_1") begin offset_ratio[1] = value; has_ratio[1] = 1'b1; end
+        else if (key == "offset_ratio_2") begin offset_ratio[2] = value; has_ratio[2] = 1'b1; end
+        else if (key == "offset_ratio_3") begin offset_ratio[3] = value; has_ratio[3] = 1'b1; end
         else if (key == "shift_up_lead_size") shift_up_lead_size = value;
         else if (key == "shift_up_lead_tau") shift_up_lead_tau = value;
         else if (key == "shift_up_lead_slope") shift_up_lead_slope = value;
@@ -122,6 +130,11 @@ module ledtrim_pump #(
         || tau_up <= 0.0 || tau_dn <= 0.0 || level_up <= 0.0 || level_dn <= 0.0
         || shift_up_lead_tau <= 0.0 || shift_up_lag_tau <= 0.0 || shift_dn_lead_tau <= 0.0 || shift_dn_lag_tau <= 0.0)
       $fatal(1, "ledtrim_pump: %s lacks a parameter", PARAMETERS);
+
+    // Take the offset ratios all together or not at all
+    // A file from a run without the offset setting has none, and then only setting 00 runs.
+    if ((has_ratio[1] || has_ratio[2] || has_ratio[3]) && !(has_ratio[1] && has_ratio[2] && has_ratio[3]))
+      $fatal(1, "ledtrim_pump: %s lacks an offset ratio", PARAMETERS);
   endtask
 
   // DC current of a branch at V, linear on the table's even grid and held at the ends
@@ -147,6 +160,14 @@ module ledtrim_pump #(
     return table_current(1'b0, v) / level_dn;
   endfunction
 
+  // The offset slices conduct with the DN switch, and only while CAL is low
+  function automatic real dn_offset();
+    if (cal || offset == 2'b00) return 1.0;
+    if (!has_ratio[offset])
+      $fatal(1, "ledtrim_pump: offset setting %0d needs offset_ratio_%0d in %s", offset, offset, PARAMETERS);
+    return 1.0 + offset_ratio[offset];
+  endfunction
+
   // F(W) = F0 + I (W - W0) + A tau (1 - e^(-(W - W0) / tau)), the charge of a branch on for W
   function automatic real branch_charge(input real width, input real width0, input real charge0, input real gain,
                                         input real excess, input real tau);
@@ -155,15 +176,17 @@ module ledtrim_pump #(
     return charge0 + gain * extra + excess * tau * (1.0 - $exp(-extra / tau));
   endfunction
 
-  // Net charge of a finished cycle: the next cycle takes the carry of any on-time beyond W0
+  // Net charge of a finished cycle
+  // F(W) is the charge inside the cycle's own window, so the carry of its on-time beyond W0 goes to the
+  // next cycle alone. CAL and OFFSET count as they stand when the cycle finishes.
   task automatic finish_cycle(input real up_width, input real dn_width, input logic locked);
     real s_up, s_dn, q_up, q_dn, carry_out;
     s_up = up_scale(vout);
-    s_dn = dn_scale(vout);
+    s_dn = dn_scale(vout) * dn_offset();
     q_up = s_up * branch_charge(up_width, width_up, charge_up, gain_up, excess_up, tau_up);
     q_dn = s_dn * branch_charge(dn_width, width_dn, charge_dn, gain_dn, excess_dn, tau_dn);
     carry_out = s_up * carry_up * (up_width - width_up) - s_dn * carry_dn * (dn_width - width_dn);
-    charge = q_up - q_dn - carry_out + carry_in + (locked ? q_static : 0.0);
+    charge = q_up - q_dn + carry_in + (locked ? q_static : 0.0);
     carry_in = carry_out;
     cycles++;
   endtask

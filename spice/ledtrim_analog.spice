@@ -1,10 +1,10 @@
 * Ledtrim analog top level
 
-.subckt ledtrim_analog IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 CMP VCTRL VDD VSS
+.subckt ledtrim_analog IREF REF DIV CAL PRE PUMP STROBE PFD_EN TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 CMP VCTRL VDD VSS
 
 * phase detector and pump core
 xpfd REF DIV PFD_EN PUMP UP UPB DN DNB VDD VSS pfd
-xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OUT VDD VSS ledtrim_core
+xcore IREF UPB DN UP DNB CAL TRIM0 TRIM1 TRIM2 TRIM3 OFFSET0 OFFSET1 OUT VDD VSS ledtrim_core
 
 * calibration path
 xroute OUT VCTRL VCAL VREF VHALF CAL PRE VDD VSS cal_route
@@ -32,5 +32,7 @@ cw_pump PUMP VSS 10f
 cw_pfd_en PFD_EN VSS 10f
 cw_ref REF VSS 10f
 cw_div DIV VSS 10f
+cw_offset0 OFFSET0 VSS 10f
+cw_offset1 OFFSET1 VSS 10f
 
 .ends ledtrim_analog

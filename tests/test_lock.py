@@ -150,3 +150,49 @@ def test_garbled_raw_file_fails():
 def test_missing_raw_file_fails():
     with pytest.raises(MeasureError):
         lock.read_raw(CASES / "no_such_file.txt")
+
+
+# Offset settings
+
+def test_slope_of_two_runs():
+    # 25 uA: 12.5 fC more a cycle for 0.5 ns more lag
+    assert lock.slope([0.0, 0.5e-9], [-1e-15, 11.5e-15]) == pytest.approx(25e-6)
+    assert lock.slope([0.5e-9, 0.0], [11.5e-15, -1e-15]) == pytest.approx(25e-6)
+
+
+def test_slope_of_a_falling_charge_fails():
+    with pytest.raises(MeasureError):
+        lock.slope([0.0, 0.5e-9], [11.5e-15, -1e-15])
+
+
+def test_slope_needs_two_runs_at_two_delays():
+    with pytest.raises(MeasureError):
+        lock.slope([0.0], [1e-15])
+    with pytest.raises(MeasureError):
+        lock.slope([1e-9, 1e-9], [1e-15, 2e-15])
+
+
+def test_step_along_a_slope():
+    # 5 fC too much at 2 ns with 25 uA: lock 0.2 ns earlier
+    assert lock.step_along(2e-9, 5e-15, 25e-6) == pytest.approx(1.8e-9)
+    assert lock.step_along(2e-9, -5e-15, 25e-6) == pytest.approx(2.2e-9)
+    with pytest.raises(MeasureError):
+        lock.step_along(2e-9, 5e-15, -25e-6)
+
+
+def test_step_across_an_edge():
+    time = numpy.linspace(0, 100e-9, 1001)
+    value = 0.9 + 2e-3 * (time > 50e-9)
+    assert lock.step_across(time, value, 50e-9, 10e-9) == pytest.approx(2e-3)
+    assert lock.step_across(time, -value, 50e-9, 10e-9) == pytest.approx(-2e-3)
+    with pytest.raises(MeasureError):
+        lock.step_across(time, value, 95e-9, 10e-9)
+
+
+def test_offset_levels():
+    from ledtrim import decks
+    assert decks.offset_levels(2, "1.8") == {"OFFSET0": "0", "OFFSET1": "1.8"}
+    assert decks.offset_levels(1, "1.8") == {"OFFSET0": "1.8", "OFFSET1": "0"}
+    assert decks.offset_levels(0) == {"OFFSET0": "0", "OFFSET1": "0"}
+    with pytest.raises(MeasureError):
+        decks.offset_levels(4)

@@ -89,23 +89,6 @@ def test_reference_spur_without_its_waveform_fails(tmp_path):
         loop.reference_spur(tmp_path / "model_zero.txt", **FILTER)
 
 
-# Pump parameter files
-
-def test_doubled_mismatch_rows():
-    text = "# pump\ncode 7\ngain_up 2.5e-05\ndc 0.9 2.6e-05 2.5e-05\ndc 1.0 2.4e-05 2.5e-05\n"
-    rows = [line.split() for line in loop.doubled_parameters(text).splitlines() if line.startswith("dc")]
-    assert [float(row[2]) for row in rows] == pytest.approx([2.7e-5, 2.3e-5])
-    assert [float(row[3]) for row in rows] == pytest.approx([2.5e-5, 2.5e-5])
-    assert "gain_up 2.5e-05" in loop.doubled_parameters(text)
-
-
-def test_doubled_mismatch_of_a_garbled_file_fails():
-    with pytest.raises(MeasureError):
-        loop.doubled_parameters("code 7\ndc 0.9 2.6e-05 x\ndc 1.0 2.4e-05 2.5e-05\n")
-    with pytest.raises(MeasureError):
-        loop.doubled_parameters("code 7\ngain_up 2.5e-05\n")
-
-
 def test_parameter_file_needs_code_and_gains(tmp_path):
     values = loop.read_parameters(CASES / "loop_pump.par")
     assert values["code"] == 7
@@ -115,24 +98,105 @@ def test_parameter_file_needs_code_and_gains(tmp_path):
         loop.read_parameters(tmp_path / "pump.par")
 
 
+# Linear loop
+
+def test_mash_noise_against_the_textbook_loop():
+    # G(s) = I KVCO (1 + s R1 C1) / (N s^2 (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) for R1 + C1 with C2 across
+    r1, c1, c2, gain, n = 200.08e3, 20.16e-12, 1.3255e-12, 25.51e-6, 490
+    frequency = 100e3
+    s = 2j * math.pi * frequency
+    open_gain = gain * loop.KVCO * (1 + s * r1 * c1) / (n * s ** 2 * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    closed = abs(open_gain / (1 + open_gain)) ** 2
+    shaping = (2 * math.sin(math.pi * frequency / loop.F_REF)) ** 4
+    expected = 10 * math.log10((2 * math.pi) ** 2 * shaping / (12 * loop.F_REF) * closed)
+    level = loop.mash_noise(frequency, r1, c1, c2, gain, n)
+    print(f"100 kHz: {level:.3f} dBc/Hz against {expected:.3f}, closed loop {10 * math.log10(closed):+.3f} dB")
+    assert level == pytest.approx(expected, abs=0.01)
+    assert closed > 1.2
+
+
+def test_mash_noise_in_band_is_the_modulator_alone():
+    # Far inside the loop the VCO follows the divider, so L(f) = (2 pi)^2 (2 pi f / F_REF)^4 / (12 F_REF)
+    values = {"r1": 200.08e3, "c1": 20.16e-12, "c2": 1.3255e-12, "gain": 25.51e-6, "n": 490}
+    low, high = (loop.mash_noise(frequency, **values) for frequency in (1e3, 10e3))
+    expected = 10 * math.log10((2 * math.pi) ** 2 * (2 * math.pi * 1e3 / loop.F_REF) ** 4 / (12 * loop.F_REF))
+    print(f"L(1 kHz) {low:.3f}, L(10 kHz) {high:.3f} dBc/Hz, modulator alone at 1 kHz {expected:.3f}")
+    assert low == pytest.approx(expected, abs=0.01)
+    assert high - low == pytest.approx(40.0, abs=0.3)
+
+
+def test_mash_noise_of_bad_values_fails():
+    values = {"r1": 200.08e3, "c1": 20.16e-12, "c2": 1.3255e-12, "gain": 25.51e-6, "n": 490}
+    with pytest.raises(MeasureError):
+        loop.mash_noise(3e6, **values)
+    with pytest.raises(MeasureError):
+        loop.mash_noise(0.0, **values)
+    with pytest.raises(MeasureError):
+        loop.mash_noise(10e3, **dict(values, gain=-25.51e-6))
+
+
 # Record analysis
 
-def test_analysis_reads_a_fractional_harmonic_under_the_noise(tmp_path):
-    fraction = 16 * 300
-    bin_index = fraction // 16
-    count = 65536
-    rng = numpy.random.default_rng(11)
+def write_phase(path, phase, offset=2.0e-12):
+    path.write_text("\n".join(f"{value:.12e} 9.0e-01 {offset:.3e}" for value in phase) + "\n")
+    return path
+
+
+def harmonic_record(levels, seed=11, count=65536, noise=1e-4):
+    """White noise with a tone of each given peak on the first harmonics of the word 16 * 300."""
     index = numpy.arange(count)
-    phase = rng.normal(0.0, 1e-4, count) + 5e-7 * numpy.sin(2 * math.pi * bin_index * index / count)
-    path = tmp_path / "phase.txt"
-    path.write_text("\n".join(f"{value:.12e} 9.0e-01 2.0e-12" for value in phase) + "\n")
-    result = loop.analyse(path, fraction)
-    print(f"worst {result['worst_dbc']:.2f} dBc at {result['worst_hz']:.1f} Hz, clear {result['worst_clear']}")
+    phase = numpy.random.default_rng(seed).normal(0.0, noise, count)
+    for harmonic, peak in enumerate(levels, start=1):
+        phase += peak * numpy.sin(2 * math.pi * 300 * harmonic * index / count + 0.2 * harmonic)
+    return phase
+
+
+def test_analysis_bounds_a_harmonic_under_the_noise(tmp_path):
+    fraction, count, noise = 16 * 300, 65536, 1e-4
+    result = loop.analyse(write_phase(tmp_path / "phase.txt", harmonic_record([5e-7])), fraction)
+    # A half's lobe of five bins holds 5 ln 2 times the median bin, and the bound stands a margin over it
+    margin = spectrum.margin_db(count // 4 - spectrum.LOWEST_BIN - spectrum.LOBE, 2 * spectrum.SPAN - 2 * spectrum.LOBE - 2)
+    expected = spectrum.dbc(5 * math.log(2) * 2 * noise ** 2 / (count // 2) * 10 ** (margin / 10))
+    print(f"worst {result['worst_dbc']:.2f} dBc at {result['worst_hz']:.1f} Hz, clear {result['worst_clear']}, "
+          f"expected bound {expected:.2f} dBc, tone {20 * math.log10(5e-7 / 2):.2f} dBc")
     assert any(abs(result["worst_hz"] - value) < 1.0 for value in loop.fractional_frequencies(fraction))
     assert not result["worst_clear"]
-    # A lobe of five bins of this noise holds about 1.5e-12 rad^2
-    assert -126 < result["worst_dbc"] < -114
+    assert result["spurs"] == []
+    assert len(result["bounds"]) == 3
+    assert result["worst_dbc"] == result["bound_dbc"]
+    assert result["worst_dbc"] == pytest.approx(expected, abs=1.5)
     assert result["lock_ps"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("levels", [(1e-3, 3e-4), (3e-4, 1e-3)])
+def test_analysis_reports_the_larger_tone(tmp_path, levels):
+    fraction = 16 * 300
+    result = loop.analyse(write_phase(tmp_path / "phase.txt", harmonic_record(levels)), fraction)
+    harmonics = loop.fractional_frequencies(fraction)
+    larger = harmonics[0] if levels[0] > levels[1] else harmonics[1]
+    print(f"worst {result['worst_dbc']:.2f} dBc at {result['worst_hz']:.1f} Hz, {len(result['spurs'])} tones, "
+          f"bound {result['bound_dbc']:.2f} dBc at {result['bound_hz']:.1f} Hz")
+    assert result["worst_clear"]
+    assert result["worst_hz"] == pytest.approx(larger, abs=1.0)
+    assert result["worst_dbc"] == pytest.approx(20 * math.log10(max(levels) / 2), abs=0.5)
+    assert len(result["spurs"]) == 2
+    assert result["bound_hz"] == pytest.approx(harmonics[2], abs=1.0)
+
+
+def test_analysis_reads_the_phase_noise(tmp_path):
+    noise = 1e-4
+    result = loop.analyse(write_phase(tmp_path / "phase.txt", harmonic_record([1e-3], noise=noise)), 16 * 300)
+    expected = 10 * math.log10(2 * noise ** 2 / loop.F_REF / 2)
+    print("L(f): " + ", ".join(f"{offset / 1e3:g} kHz {value:.2f}" for offset, value in result["noise"].items())
+          + f" dBc/Hz against {expected:.2f}")
+    assert list(result["noise"]) == list(spectrum.NOISE_OFFSETS)
+    assert result["noise"][100e3] == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("case", ["spectrum_garbled.txt", "spur_short.txt"])
+def test_analysis_of_a_garbled_or_short_record_fails(case):
+    with pytest.raises(MeasureError):
+        loop.analyse(CASES / case, 16 * 300)
 
 
 def test_analysis_fails_on_a_drifting_record(tmp_path):
@@ -193,3 +257,33 @@ def test_model_pump_locks_on_its_offset(tmp_path):
 def test_unknown_variant_fails(tmp_path):
     with pytest.raises(MeasureError):
         run_model(tmp_path, "unknown", 490, 0, variant="perfect")
+
+
+# Worst word of a set of runs
+
+def run_result(level, clear):
+    return {"worst_dbc": level, "worst_clear": clear}
+
+
+def test_worst_word_takes_the_largest_tone_in_either_order():
+    for first, second in ((-45.0, -40.0), (-40.0, -45.0)):
+        results = {(2, 480, 16): run_result(first, True), (2, 495, 32): run_result(second, True)}
+        expected = (480, 16) if first > second else (495, 32)
+        assert loop.worst_word(results, 2) == expected
+
+
+def test_worst_word_prefers_a_tone_to_a_higher_bound():
+    results = {(2, 480, 16): run_result(-50.0, True), (2, 484, 48): run_result(-38.0, False),
+               (0, 499, 64): run_result(-30.0, True)}
+    assert loop.worst_word(results, 2) == (480, 16)
+    assert loop.worst_word(results, 0) == (499, 64)
+
+
+def test_worst_word_falls_back_to_the_largest_bound():
+    results = {(2, 480, 16): run_result(-42.0, False), (2, 484, 48): run_result(-38.0, False)}
+    assert loop.worst_word(results, 2) == (484, 48)
+
+
+def test_worst_word_without_runs_at_the_setting_fails():
+    with pytest.raises(MeasureError):
+        loop.worst_word({(0, 480, 16): run_result(-42.0, True)}, 2)

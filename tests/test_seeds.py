@@ -124,7 +124,7 @@ def test_code_search_keeps_the_transistors_of_the_transient(monkeypatch, tmp_pat
 
     transient = instances(top.circuit(corner, 20e-12, 2e-12))
     assert instances(decks["code_search"]) == transient
-    assert len(transient) == 1 + 2 + 2 + len(top.LOGIC_PINS) + 1
+    assert len(transient) == 1 + 2 + 2 + len(top.LOGIC_PINS) + len(top.decks.OFFSET) + 1
 
 
 def test_code_search_fails_on_a_missing_code(monkeypatch, tmp_path):

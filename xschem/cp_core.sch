@@ -721,6 +721,7 @@ C {opin.sym} -300 -420 0 0 {name=p9 lab=VCN}
 C {iopin.sym} -300 -460 0 0 {name=p10 lab=XP}
 C {iopin.sym} -300 -500 0 0 {name=p11 lab=XN}
 C {iopin.sym} -300 -660 0 0 {name=p15 lab=XPD}
+C {iopin.sym} -300 -700 0 0 {name=p16 lab=SN}
 C {iopin.sym} -300 -540 0 0 {name=p12 lab=OUT}
 C {iopin.sym} -300 -580 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 -620 0 0 {name=p14 lab=VSS}

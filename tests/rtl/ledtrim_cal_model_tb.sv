@@ -46,7 +46,7 @@ module ledtrim_cal_model_tb;
   ledtrim_cal dut (.clk, .rstn, .cmp, .cal, .pre, .pump, .strobe, .pfd_en, .trim, .done);
 
   ledtrim_pump #(.PARAMETERS("pump.par")) charge_pump (
-      .ref_clk(clk), .div_clk, .pfd_en, .pump, .cal, .trim, .vout(vcal), .up, .dn, .charge, .cycles
+      .ref_clk(clk), .div_clk, .pfd_en, .pump, .cal, .trim, .offset(2'b00), .vout(vcal), .up, .dn, .charge, .cycles
   );
 
   always #(PERIOD / 2) clk = ~clk;
