@@ -194,6 +194,17 @@ def noise(corner, folder, offset=0):
     return lock.noise_parts(vectors, index)
 
 
+def report(found, label):
+    """Reference spur and conducting fraction of a ripple run, logged."""
+    spur = lock.spur_dbc(found["amplitude"])
+    fraction = (found["up_on"] + found["dn_on"]) / 2 / lock.PERIOD
+    spice.log(f"reference spur from a transient in lock, {label}: ripple {found['amplitude'] * 1e6:.2f} uV at 5 MHz, "
+              f"{spur:.1f} dBc at 100 MHz/V")
+    spice.log(f"on-times in lock, {label}: UP {found['up_on'] * 1e9:.3f} ns, DN {found['dn_on'] * 1e9:.3f} ns, "
+              f"conducting fraction {fraction:.4f}")
+    return spur, fraction
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
@@ -210,45 +221,35 @@ def main():
 
     # Run the locked loop filter and read its ripple
     off = ripple(corner, folder, code, delay)
-    spur = lock.spur_dbc(off["amplitude"])
-    fraction = (off["up_on"] + off["dn_on"]) / 2 / lock.PERIOD
-    spice.log(f"reference spur from a transient in lock: ripple {off['amplitude'] * 1e6:.2f} uV at 5 MHz, "
-              f"{spur:.1f} dBc at 100 MHz/V")
-    spice.log(f"on-times in lock: UP {off['up_on'] * 1e9:.3f} ns, DN {off['dn_on'] * 1e9:.3f} ns, "
-              f"conducting fraction {fraction:.4f}")
+    spur, fraction = report(off, "offset off")
 
-    # Search the default setting's lock point from its estimate, the DC ratio of DN's on-time
+    # Search the default setting's lock point from its estimate, the DC ratio times DN's on-time
     default = decks.DEFAULT_OFFSET
     ratios = offset_ratios(corner, folder, code)
-    estimates = {setting: delay + ratios[setting] * off["dn_on"] for setting in (1, 2, 3)}
+    estimate = delay + ratios[default] * off["dn_on"]
     spice.log(f"lock point search, offset setting {default} (transient, OUT held at VDD/2), "
               f"slope {slope * 1e6:.3f} uA:")
-    lead, lead_charge, lead_delays, lead_charges = find_lock(corner, folder, code, default, estimates[default], slope)
+    lead, lead_charge, lead_delays, lead_charges = find_lock(corner, folder, code, default, estimate, slope)
     if len(lead_delays) > 1:
         slope = lock.slope(lead_delays, lead_charges)
     leads, residues = {0: delay, default: lead}, {0: charge, default: lead_charge}
 
-    # Take one run at the estimate of each other setting and one step along the default's slope
+    # Scale the default's measured lead to the other settings by their DC ratios
     for setting in sorted(set(ratios) - {default}):
-        spice.log(f"lock point, offset setting {setting}: one run at the estimate and a step along "
-                  f"{slope * 1e6:.3f} uA:")
-        residues[setting] = charge_at(corner, folder, code, setting, estimates[setting], f"offset{setting}_run")
-        leads[setting] = lock.step_along(estimates[setting], residues[setting], slope)
+        leads[setting] = lock.scaled_lead(leads[0], leads[default], ratios[default], ratios[setting])
     onset = slope * (leads[default] - leads[0])
     spice.log(f"offset coming on at the offset-off lock point: {onset * 1e15:.2f} fC a cycle, the slope times "
               f"the change of lock point")
     for setting in range(4):
-        spice.log(f"  setting {setting}: lock point {leads[setting] * 1e9:.3f} ns, REF leading "
-                  f"(residue {residues[setting] * 1e15:+.3f} fC at the last run)")
+        how = (f"residue {residues[setting] * 1e15:+.3f} fC at the last run" if setting in residues else
+               f"the default's lead over setting 0 times {ratios[setting] / ratios[default]:.4f}, the ratio of DC offsets")
+        spice.log(f"  setting {setting}: lock point {leads[setting] * 1e9:.3f} ns, REF leading ({how})")
 
     # Run the default in lock, the offset coming on mid-cycle as at DONE
     c1, _ = filter.capacitances(corner, folder)
     node = top.vctrl_capacitance(corner, folder)
     on = ripple(corner, folder, code, lead, default, (c1, node))
-    spur_on = lock.spur_dbc(on["amplitude"])
-    fraction_on = (on["up_on"] + on["dn_on"]) / 2 / lock.PERIOD
-    spice.log(f"with offset setting {default}: ripple {on['amplitude'] * 1e6:.2f} uV at 5 MHz, {spur_on:.1f} dBc; "
-              f"on-times UP {on['up_on'] * 1e9:.3f} ns, DN {on['dn_on'] * 1e9:.3f} ns")
+    spur_on, fraction_on = report(on, f"offset setting {default}")
     spice.log(f"offset coming on: {on['kick'] * 1e15:+.3f} fC reach the filter across CAL's edge, no pulse between, "
               f"with C1 {c1 * 1e12:.3f} pF and {node * 1e12:.3f} pF at VCTRL")
 

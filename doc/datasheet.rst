@@ -1,12 +1,43 @@
 Ledtrim datasheet
 =================
 
-Ledtrim is a phase-frequency detector and charge pump with its own loop filter, for a fractional-N synthesizer at 2.4 to 2.5 GHz with a 5 MHz reference, on SKY130 (sky130A, 1.8 V devices). A TSPC detector drives a cascoded, source-switched pump of 25 uA. Two control-voltage compensators hold the UP and DN currents together from 0.4 V to VDD - 0.4 V, and a start-up calibration trims the remaining offset at VDD/2 with a 4-bit DAC on the UP side. The macro contains the calibration logic (ledtrim_cal), its comparator and capacitors, a VDD/2 reference and a second-order passive loop filter. You connect a 10 uA reference current, the reference clock, the divider output and the VCO's tuning input.
+Ledtrim is a phase-frequency detector and charge pump with its own loop filter, for a fractional-N synthesizer at 2.4 to 2.5 GHz with a 5 MHz reference, on SKY130 (sky130A, 1.8 V devices). A TSPC detector drives a cascoded, source-switched pump of 25 uA. Two control-voltage compensators hold the UP and DN currents together from 0.4 V to VDD - 0.4 V, and a start-up calibration trims the remaining offset at VDD/2 with a 4-bit DAC on the UP side. An offset mode adds a fixed DN charge inside each pump pulse, so that the loop locks with REF leading by about 2 ns and the modulator never carries the pump across zero phase. The macro contains the calibration logic (ledtrim_cal), its comparator and capacitors, a VDD/2 reference and a second-order passive loop filter. You connect a 10 uA reference current, the reference clock, the divider output and the VCO's tuning input.
 
 Operation
 ---------
 
 After reset is released, ledtrim_cal holds the detector off, switches the pump output onto a 2 pF capacitor precharged to VDD/2 and searches the trim code from the MSB down. For each bit it turns UP and DN on together for four half periods and reads the capacitor against VDD/2. The search takes 27 reference cycles, then the code is held, the pump is switched onto the loop filter and DONE rises. In lock the pump conducts for the detector's reset pulse (4.1 ns at tt, 3.4 to 5.8 ns over the corners) and the static phase offset, and it has no dead zone.
+
+Offset mode
+~~~~~~~~~~~
+
+OFFSET[1:0] switches in DN slices of the DN source's own unit finger, 4 fingers for OFFSET0 and 6 for OFFSET1, against 8 in the DN source. Each slice's source returns to the DN branch's switched node through a switch on its OFFSET bit and one on the inverse of CAL, so a slice conducts exactly while the DN switch does, and never during calibration. The slices drain straight onto OUT. The net charge of a cycle is zero where UP alone has delivered the slices' charge, so REF leads DIV in lock by the offset's share of the reset pulse. Only UP's edge then moves with the phase error, and the modulator's excursion of up to 0.82 ns at 2.45 GHz no longer reaches zero phase, where the detector's on-time shift bends the charge curve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OFFSET[1:0]
+     - Slices
+     - Added to DN at VDD/2 (tt)
+     - Lock point, REF leading (tt)
+   * - 00
+     - none
+     - 0
+     - 0.08 ns
+   * - 01 (default)
+     - A, 4 fingers
+     - 0.43 of DN
+     - 1.78 ns
+   * - 10
+     - B, 6 fingers
+     - 0.63 of DN
+     - 2.56 ns
+   * - 11
+     - A and B
+     - 1.01 of DN
+     - 4.05 ns
+
+The figures of this table come from development runs of benches offset_dc and lock at tt on the extracted core. The offset turns on when CAL falls, on the REF edge that raises DONE, and then adds its charge to every cycle (43 fC at tt) until the loop has moved its lock point. That is more than the modulator's worst cycle in lock (20.5 fC), so row offset_onset stays open: the offset has to come on one unit finger at a time over several cycles, which needs the calibration logic to step the slices (``failures/offset-onset.rst``). Change OFFSET only while CAL is high, or accept the same step. The rows charge_linearity, model_agreement and the whole-circuit function rows are measured with the offset off, because with it on the DN side of the charge curve is steeper by the offset's ratio.
 
 Ports
 -----
@@ -38,6 +69,9 @@ Ports
    * - DONE
      - out
      - calibration finished
+   * - OFFSET[1:0]
+     - in
+     - offset setting, static: 00 off, 01 (default), 10 and 11 (Offset mode)
    * - TRIM[3:0]
      - out
      - calibrated code, for test
@@ -184,7 +218,9 @@ The loop figures come from the behavioural loop on the pump model, with the mode
      - -30.6
      - -34.5
 
-The rows with the ideal pump and with the mismatch doubled show how much of the worst spur the pump causes; the spur finder still reads the highest lobe of the spectrum, and one that tells a tone from shaped noise is still to come. With the short reset pulse the loop now locks within about a quarter of a nanosecond of zero phase, where the PFD's on-time shift bends the charge curve, so the modulator carries the pump across zero phase in almost every cycle. The folded noise and the fractional spurs in this table are therefore worse than with the earlier long reset pulse, which held the lock point 0.45 to 0.98 ns away. An offset that keeps the lock point away from zero phase is the cure, and the stretch limit of -53 dBc stays missed.
+With the offset off the loop locks less than 0.4 ns from zero phase, inside the modulator's excursion, and the three words within 0.01 of an integer give tones of about -40 dBc inside the loop bandwidth that the ideal pump does not give: the pump causes them, through the detector's on-time shift near zero phase. With the default offset the same words show no tone at all down to the level that the record resolves there (-78, -67 and -57 dBc at tt), and the in-band phase noise falls by about 25 dB to within 10 dB of the ideal pump. The worst fractional figure of the default offset is then a resolution bound near 2 MHz, where the modulator's shaped noise is highest and where the ideal pump gives the same bound, so no spur of the pump shows in these records. A tone is reported only where it clears a margin set from the statistics of noise alone (11.7 dB over the local floor for a 1 % false alarm a record) in the whole record and in each half of it, and a harmonic without one is given as the level under which it lies (``model.rst``).
+
+These phase-noise figures are the modulator's noise and its folding by the pump model only. The pump's own device noise is an estimate from .noise in the next section: -82.8 dBc/Hz at 100 kHz at tt with the offset off and -79.1 dBc/Hz with the default offset, whose slices add their noise and keep UP on for the lead. In band it is the larger part by far.
 
 The loop bench's reference-spur figure is an estimate from the 5 MHz part of one zero-phase cycle of the transistor current through the filter's impedance, kept for comparison with earlier runs. The figure that the design is judged by is the lock bench's transient (next section).
 

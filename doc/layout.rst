@@ -1,12 +1,12 @@
 Drawn core layout
 =================
 
-The pump core ledtrim_core (cp_core, trim_dac, comp_charge and comp_discharge) is one Magic cell drawn by ``layout/ledtrim_core.tcl``. Every transistor comes from the PDK's own generator (``sky130::sky130_fd_pr__pfet_01v8``, ``nfet_01v8`` and their ``_lvt`` variants), and every capacitor is the generator's ``cap_mim_m3_1``. The script lists the core's rows device by device and draws every strap itself, so the wiring between the four leaves is in the same cell and the extraction sees it.
+The pump core ledtrim_core (cp_core, trim_dac, comp_charge, comp_discharge and offset_dac) is one Magic cell drawn by ``layout/ledtrim_core.tcl``. Every transistor comes from the PDK's own generator (``sky130::sky130_fd_pr__pfet_01v8``, ``nfet_01v8`` and their ``_lvt`` variants), and every capacitor is the generator's ``cap_mim_m3_1``. The script lists the core's rows device by device and draws every strap itself, so the wiring between the four leaves is in the same cell and the extraction sees it.
 
 .. image:: img/ledtrim_core_layout.png
    :width: 60%
 
-The cell is 209.2 x 222.3 um. It holds 75 devices in 604 fingers, with dummies besides, 23 MIM units in the grid and two boost capacitors.
+The cell is 211.6 x 230.1 um. It holds 83 devices in 620 fingers, with dummies besides, 23 MIM units in the grid and two boost capacitors.
 
 Floorplan
 ---------
@@ -24,10 +24,10 @@ Two guard-ringed blocks are stacked, the NMOS block below the PMOS block, and th
      - XM5 and XM3 of comp_discharge
    * - NMOS 1 to 4
      - NMOS array of 6/1.2 um fingers (XM12, XM20, XM24) between two dummy rows
-     - DN switch XM21, cascode XM19 and clamp XM32 on the left, their copies XM25, XM27 and XM33 on the right
+     - DN switch XM21, cascode XM19 and clamp XM32 on the left, their copies XM25, XM27 and XM33 on the right (row 2); offset_dac's slices MBS and MAS with their enables on the left, the CALB enables nearest the array so that SN's track stays short (row 3)
    * - NMOS 5
      -
-     - IREF mirror XM1 to XM3, XM11, XM13, XM15, followers XM36 and XM37, the NMOS halves of the trim inverters, comp_charge's XM1 and XM6
+     - the NMOS half of offset_dac's CAL inverter, IREF mirror XM1 to XM3, XM11, XM13, XM15, followers XM36 and XM37, the NMOS halves of the trim inverters, comp_charge's XM1 and XM6
    * - PMOS 0 and 10
      - dummy rows
      -
@@ -54,9 +54,9 @@ Two guard-ringed blocks are stacked, the NMOS block below the PMOS block, and th
      -
    * - PMOS 9
      - XM6, upper half
-     - the PMOS halves of the trim inverters on the left, comp_discharge's XM1 on the right
+     - the PMOS halves of offset_dac's CAL inverter and of the trim inverters on the left, comp_discharge's XM1 on the right
 
-The MIM grid has four columns and six rows. The upper three rows hold the units with a VDD bottom plate (XC3, nine 31.6 um squares on VBP, and the 22.4 um squares XC5 on VCP and XC7 on VSPOFF), the lower three the units with a VSS bottom plate (XC4, nine squares on VBN, XC6 on VCN, XC8 on VSNOFF and comp_discharge's XC1 on G). The grid uses only metal3 and metal4, so every device strap beneath it is on li, metal1 or metal2, and the bottom plates shield the straps from the bias nets on the top plates. The boost capacitors of cp_core are placed outside the grid, XC9 (3.6 um, XP to UP) to the left of it just above the lowest XP track, and XC10 (2.8 um, XN to DNB) below the bottom band lines, where XN reaches it down the middle gap of the grid and DNB on a metal3 strap under the VSS band.
+The MIM grid has four columns and six rows. The upper three rows hold the units with a VDD bottom plate (XC3, nine 31.6 um squares on VBP, and the 22.4 um squares XC5 on VCP and XC7 on VSPOFF), the lower three the units with a VSS bottom plate (XC4, nine squares on VBN, XC6 on VCN, XC8 on VSNOFF and comp_discharge's XC1 on G). The grid uses only metal3 and metal4, so every device strap beneath it is on li, metal1 or metal2, and the bottom plates shield the straps from the bias nets on the top plates. The grid is centred on the cell and lifted by 3 um, so that XC9's connection lands in its one empty slot (``failures/mim-grid-empty-slot.rst``). The boost capacitors of cp_core are placed outside the grid, XC9 (3.6 um, XP to UP) to the left of it just above the lowest XP track, and XC10 (2.8 um, XN to DNB) below the bottom band lines, where XN reaches it down the middle gap of the grid and DNB on a metal3 strap under the VSS band.
 
 Matching
 --------

@@ -95,7 +95,7 @@ Verification
      - How
    * - Lock point at each setting, row lock_point_offset (at least 1.2 ns) at the default, row offset_onset (at most 20.5 fC)
      - lock (command), every corner
-     - DIV's delay at zero net charge per cycle with OUT held at VDD/2: a secant search at the default started from the DC ratio times DN's on-time, one run and a step along the default's slope for the other settings
+     - DIV's delay at zero net charge per cycle with OUT held at VDD/2: a secant search at the default started from the DC ratio times DN's on-time; the other settings scale the default's measured lead by their DC ratios
    * - reference_spur with the default offset (row reference_spur_offset, at most -45 dBc)
      - lock (command), every corner
      - ripple deck at the default's lock point, the core's CAL falling in the middle of the second cycle, 5 MHz component of VCTRL over the last four cycles
@@ -114,7 +114,7 @@ The planted fault of the offset path is a slip in the enables: slice B's second 
 CPU time
 --------
 
-The last CI run took 179.8 CPU-minutes of the 200 allowed. The lock bench's search runs are 40 s each. They are shortened from six cycles to four (the fourth cycle after PFD_EN is within 0.14 fC of the sixth at every corner, against a tolerance of 1 fC). The default's search starts from the DC estimate and takes about two runs, the two other settings take one run each, and the default's ripple deck is added. The loop bench adds six word runs of 10 to 14 s at each corner. offset_dc is a DC deck of a few seconds.
+The last CI run took 179.8 CPU-minutes of the 200 allowed. The lock bench's search runs are 40 s each. They are shortened from six cycles to four (the fourth cycle after PFD_EN is within 0.14 fC of the sixth at every corner, against a tolerance of 1 fC). The default's search starts from the DC estimate and takes one or two runs, the two other settings scale the default's lead by their DC ratios (within 1 % of a search at tt), and the default's ripple deck is added. The loop bench adds six word runs of 10 to 14 s at each corner. offset_dc is a DC deck of a few seconds.
 
 Review of the plan
 ------------------
@@ -137,6 +137,6 @@ One reviewer with no part in the plan read it against the specification and the 
    * - The new loads with the offset off moved the forced-pulse charge by about 0.39 fC a pulse at fast, against 0.0002 uA of margin on pulse_error_code0.
      - The CALB switch is placed next to SN, so that only one drain junction loads SN during calibration, and forced_pulse is rerun at fast on the drawn core before anything else.
    * - The lock bench would add about 3 CPU-minutes a corner, bringing CI to 196 to 200 CPU-minutes.
-     - Shorter search runs, DC-started searches and one run for the non-default settings.
+     - Shorter search runs, a DC-started search at the default, and the other settings scaled from it.
    * - The plan did not say at which setting charge_linearity, the phase bench and model_agreement are measured; with the offset on the DN side of the curve is 1.36 to 1.39 times as steep.
      - Those rows are measured with the offset off, and the plan says so.

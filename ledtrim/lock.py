@@ -46,15 +46,7 @@ def spur_dbc(ripple, kvco=KVCO, reference=F_REF):
 
 def next_delay(delays, charges):
     """Secant step of the DIV delay toward zero net charge per cycle, from the last two runs."""
-    if len(delays) < 2 or len(delays) != len(charges):
-        raise MeasureError("a secant step needs two runs, each with its charge")
-    (d0, d1), (q0, q1) = delays[-2:], charges[-2:]
-    if q1 == q0:
-        raise MeasureError("two runs gave the same charge, so the slope is unknown")
-    gain = (q1 - q0) / (d1 - d0)
-    if not gain > 0:
-        raise MeasureError(f"the charge falls as DIV lags ({gain * 1e6:.3f} uA), so the pump's sign is wrong")
-    return d1 - q1 / gain
+    return step_along(delays[-1], charges[-1], slope(delays, charges))
 
 
 def on_times(time, pin, level, on_high, starts, period=PERIOD):
@@ -168,3 +160,10 @@ def step_across(time, value, edge, guard):
         raise MeasureError(f"the edge at {edge:.4g} s and its guard lie outside the waveform")
     return measure.sample(time, value, edge + guard) - measure.sample(time, value, edge - guard)
 
+
+
+def scaled_lead(lead_off, lead, ratio, other):
+    """Lock point of another offset setting, the lead that an offset of ratio adds scaled to the other ratio."""
+    if not ratio > 0 or not other > 0:
+        raise MeasureError(f"offset ratios of {ratio:.4g} and {other:.4g} can't scale a lead")
+    return lead_off + (lead - lead_off) * other / ratio

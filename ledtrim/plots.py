@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
 
-from ledtrim import loop, measure, spectrum  # noqa: E402
+from ledtrim import decks, loop, measure, spectrum  # noqa: E402
 from ledtrim.measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
@@ -110,22 +110,23 @@ def calibration(spec, note, path):
 
 
 def loop_spectrum(spec, note, path):
-    """Phase spectrum of the worst word at tt with its worst spur (loop bench, model)."""
+    """Phase spectrum at tt of the word with the worst tone with the offset off, off and at the default (loop bench, model)."""
     text = (spec / "loop" / "tt" / "command.log").read_text()
     found = measure.figures(text)
-    for name in ("worst_word", "worst_spur_dbc", "worst_spur_khz"):
+    for name in ("worst_word_offset_off", "spur_offset_off_dbc"):
         if name not in found:
             raise MeasureError(f"the loop bench at tt printed no {name}")
-    word = found["worst_word"]
+    word = found["worst_word_offset_off"]
     n_int = int(word)
     fraction = int(round((word - n_int) * loop.MODULUS))
-    record = spec / "loop" / "tt" / f"loop_{n_int}_{fraction}" / "phase.txt"
-    phase, _, _ = spectrum.read_record(record)
-    result = spectrum.phase_spectrum(phase, loop.F_REF)
-    level = 10 * numpy.log10(numpy.maximum(result.power, 1e-30) / 2)
     figure, axes = pyplot.subplots(figsize=SIZE)
-    axes.plot(result.frequency[1:] / 1e3, level[1:], linewidth=0.6)
-    axes.plot([found["worst_spur_khz"]], [found["worst_spur_dbc"]], "rv", label=f"worst {found['worst_spur_dbc']:.1f} dBc")
+    for offset, label in ((0, f"offset off, worst {found['spur_offset_off_dbc']:.1f} dBc"),
+                          (decks.DEFAULT_OFFSET, f"offset {decks.DEFAULT_OFFSET:02b} (default)")):
+        record = spec / "loop" / "tt" / f"loop_{n_int}_{fraction}_offset{offset}" / "phase.txt"
+        phase, _, _ = spectrum.read_record(record)
+        result = spectrum.phase_spectrum(phase, loop.F_REF)
+        level = 10 * numpy.log10(numpy.maximum(result.power, 1e-30) / 2)
+        axes.plot(result.frequency[1:] / 1e3, level[1:], linewidth=0.6, label=label)
     axes.set_xscale("log")
     axes.set_xlabel("offset (kHz)")
     axes.set_ylabel("phase power per bin (dBc)")

@@ -196,3 +196,11 @@ def test_offset_levels():
     assert decks.offset_levels(0) == {"OFFSET0": "0", "OFFSET1": "0"}
     with pytest.raises(MeasureError):
         decks.offset_levels(4)
+
+
+def test_scaled_lead():
+    # 1.7 ns added by a ratio of 0.4 becomes 2.55 ns at 0.6
+    assert lock.scaled_lead(0.1e-9, 1.8e-9, 0.4, 0.6) == pytest.approx(2.65e-9)
+    assert lock.scaled_lead(0.1e-9, 1.8e-9, 0.6, 0.4) == pytest.approx(0.1e-9 + 1.7e-9 * 0.4 / 0.6)
+    with pytest.raises(MeasureError):
+        lock.scaled_lead(0.1e-9, 1.8e-9, 0.0, 0.6)

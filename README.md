@@ -8,8 +8,9 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
  DIV ---|-->|  TSPC   |         | cp_core  trim_dac  |     | S1 S2 S3  |       +-------------+
         |   +---------+         | comp_charge        |     | Ccal Cref |
         |     ^ PFD_EN, PUMP    | comp_discharge     |     +-----------+
+        |     |                 | offset_dac         |          | |        |
         |     |                 +--------------------+     VCAL | | VREF   ^ VHALF
-        |     |                   ^ IREF    ^ TRIM, CAL         v v        |
+        |     |                   ^ IREF    ^ TRIM, CAL, OFFSET v v        |
         |   +-------------+       |         |          +------------+  +-------+
         +-->| ledtrim_cal |-------)---------+          | comparator |  | vhalf |
     clock   |   (logic)   |<--------------------- CMP --|            |  +-------+
