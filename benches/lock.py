@@ -15,11 +15,16 @@ CHARGE_CYCLES = 1
 RIPPLE_CYCLES = 4
 LOCK_CYCLES = 8
 SEARCH_RUNS = 6
-FIRST_DELAYS = (0.0, 0.5e-9)
+FIRST_DELAY = 0.0
 CHANGE_CYCLE = 1
 CHANGE_GUARD = 20e-9
-MAX_STEP = 0.2e-9
-OPTIONS = ".options reltol=1e-4 chgtol=1e-16 method=gear"
+# Against steps of 0.2 ns at reltol 1e-4, at tt: a search run's charge moved by 0.034 fC at 1 ns, and the
+# ripple by 0.02 % with the offset off and by 0.13 dB at -64 dBc with it on at 0.5 ns, for a third and a tenth
+# less time. Reltol 3e-4 then moved a search run by 0.01 fC and the ripple by 0.13 % and by 0.3 dB at -63 dBc,
+# for a fifth less.
+SEARCH_STEP = 1e-9
+RIPPLE_STEP = 0.5e-9
+OPTIONS = ".options reltol=3e-4 chgtol=1e-16 method=gear"
 VARACTOR = "xvaractor VCTRL 0 0 sky130_fd_pr__cap_var_lvt w=10 l=1 vm=4"
 
 
@@ -65,7 +70,7 @@ def net_charge(corner, folder, code, offset, delay, name):
         OPTIONS,
         ".control",
         "save i(vhold)",
-        f"tran 10p {stop:.9e} 0 {MAX_STEP:.3e}",
+        f"tran 10p {stop:.9e} 0 {SEARCH_STEP:.3e}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt i(vhold)",
         ".endc", ".end"]) + "\n"
@@ -83,24 +88,22 @@ def charge_at(corner, folder, code, offset, delay, name):
     return charge
 
 
-def find_lock(corner, folder, code, offset=0, start=None, slope=None):
+def find_lock(corner, folder, code, offset, start, slope, least=1):
     """DIV delay at which the net charge per cycle is within the tolerance of zero, and the runs it took.
 
-    Without a start the search begins at FIRST_DELAYS; with one, it begins
-    there and takes its first step along the given slope in C/s.
+    The search begins at start and takes its first step along the given slope
+    in C/s, then secant steps. A run before run number least is not taken as
+    the lock point, so that the search measures its own slope.
     """
     prefix = "search" if offset == 0 else f"offset{offset}_search"
     delays, charges = [], []
     for run in range(SEARCH_RUNS):
-        if start is None:
-            delay = FIRST_DELAYS[run] if run < len(FIRST_DELAYS) else lock.next_delay(delays, charges)
-        else:
-            delay = start if run == 0 else lock.step_along(delays[0], charges[0], slope) if run == 1 else \
-                lock.next_delay(delays, charges)
+        delay = start if run == 0 else lock.step_along(delays[0], charges[0], slope) if run == 1 else \
+            lock.next_delay(delays, charges)
         charge = charge_at(corner, folder, code, offset, delay, f"{prefix}{run}")
         delays.append(delay)
         charges.append(charge)
-        if (start is not None or run >= len(FIRST_DELAYS)) and abs(charge) < lock.LOCK_TOLERANCE:
+        if run >= least and abs(charge) < lock.LOCK_TOLERANCE:
             return delay, charge, delays, charges
     raise MeasureError(f"no lock point within {lock.LOCK_TOLERANCE * 1e15:g} fC after {SEARCH_RUNS} runs")
 
@@ -128,7 +131,7 @@ def ripple(corner, folder, code, delay, offset=0, capacitances=None):
         OPTIONS,
         ".control",
         "save v(VCTRL) v(xlf.vc1) v(UPB) v(DN)",
-        f"tran 10p {stop:.9e} 0 {MAX_STEP:.3e}",
+        f"tran 10p {stop:.9e} 0 {RIPPLE_STEP:.3e}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt v(VCTRL) v(xlf.vc1) v(UPB) v(DN)",
         ".endc", ".end"]) + "\n"
@@ -216,7 +219,7 @@ def main():
 
     # Search DIV's delay for zero net charge with the offset off, OUT held at VDD/2
     spice.log("lock point search, offset off (transient, OUT held at VDD/2):")
-    delay, charge, delays, charges = find_lock(corner, folder, code)
+    delay, charge, delays, charges = find_lock(corner, folder, code, 0, FIRST_DELAY, lock.CURRENT)
     slope = lock.slope(delays, charges)
 
     # Run the locked loop filter and read its ripple
@@ -229,7 +232,7 @@ def main():
     estimate = delay + ratios[default] * off["dn_on"]
     spice.log(f"lock point search, offset setting {default} (transient, OUT held at VDD/2), "
               f"slope {slope * 1e6:.3f} uA:")
-    lead, lead_charge, lead_delays, lead_charges = find_lock(corner, folder, code, default, estimate, slope)
+    lead, lead_charge, lead_delays, lead_charges = find_lock(corner, folder, code, default, estimate, slope, least=0)
     if len(lead_delays) > 1:
         slope = lock.slope(lead_delays, lead_charges)
     leads, residues = {0: delay, default: lead}, {0: charge, default: lead_charge}

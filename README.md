@@ -1,6 +1,6 @@
 # Ledtrim
 
-Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 1.8 V devices) for the fractional-N 2.4 GHz synthesizer of an industrial wireless-sensor transceiver. It compares a 5 MHz reference (REF) with the divided VCO clock (DIV) in a TSPC detector and turns the phase error into charge on its own second-order loop filter. Its main figure is the UP/DN current mismatch over the control-voltage window. Two control-voltage compensators hold the 25 uA UP and DN currents together from 0.4 V to VDD - 0.4 V, and a start-up calibration trims the remaining offset at VDD/2 with a 4-bit UP DAC.
+Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 1.8 V devices) for the fractional-N 2.4 GHz synthesizer of an industrial wireless-sensor transceiver. It compares a 5 MHz reference (REF) with the divided VCO clock (DIV) in a TSPC detector and turns the phase error into charge on its own second-order loop filter. Its main figure is the UP/DN current mismatch over the control-voltage window. Two control-voltage compensators hold the 25 uA UP and DN currents together from 0.4 V to VDD - 0.4 V, and a start-up calibration trims the remaining offset at VDD/2 with a 4-bit UP DAC. An offset mode (OFFSET[1:0]) adds a DN charge inside each pump pulse, so that the loop locks with REF about 2 ns ahead and a fractional-N modulator never carries the pump across zero phase.
 
 ```
  REF ---+-->+---------+ UPB, DN +--------------------+ OUT +-----------+ VCTRL +-------------+
@@ -106,6 +106,8 @@ Releasing RSTN starts the calibration. ledtrim_cal holds the PFD in reset, puts 
 
 The search ends after 27 REF cycles, then the code is held, S1 closes and DONE rises.
 
+In offset mode, offset_dac switches in DN slices of the DN source's unit finger, 4 for OFFSET0 and 6 for OFFSET1 against the DN source's 8. Each slice's source returns to the DN branch's switched node SN through a switch on its OFFSET bit and one on the inverse of CAL, so it conducts exactly while DN does and never during calibration, and its drain goes straight to OUT, with no cascode node to trail the pulse. The loop then settles where UP alone has delivered the slices' charge: REF leads by 1.8 ns at tt with the default setting 01, and only UP's edge moves with the phase error.
+
 ### Ports
 
 | Port | Direction | Description |
@@ -117,6 +119,7 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | RSTN | in | active-low reset of ledtrim_cal, release starts calibration |
 | VCTRL | out | control voltage on the loop filter |
 | DONE | out | calibration finished |
+| OFFSET[1:0] | in | offset setting, static: 00 off, 01 (default), 10 and 11 |
 | TRIM[3:0] | out | calibrated code, for test |
 
 ### Blocks
@@ -131,7 +134,8 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | cal_route | xschem | S1 (standard NMOS, low-threshold PMOS), S2, S3, S3R, Ccal and Cref (2 pF cap_mim_m3_1 each) |
 | vhalf | xschem | res_high_po divider with MIM decoupling |
 | loop_filter | xschem | R1 200 kohm (res_high_po) with C1 20 pF, C2 0.12 pF (cap_mim_m3_1), 1.54 pF at VCTRL with the varactor, S1 and the pump output |
-| ledtrim_core | SPICE, drawn | cp_core, trim_dac and both compensators, drawn as one Magic cell by `layout/ledtrim_core.tcl` and simulated extracted |
+| offset_dac | xschem | the offset mode's DN slices of 4 and 6 unit fingers, their OFFSET and CALB switches to SN, and the CAL inverter |
+| ledtrim_core | SPICE, drawn | cp_core, trim_dac, both compensators and offset_dac, drawn as one Magic cell by `layout/ledtrim_core.tcl` and simulated extracted |
 | ledtrim_analog | SPICE | every analog block with estimated wire loads |
 | ledtrim_cal | SystemVerilog | calibration state machine |
 | ledtrim_pump | SystemVerilog model | real-number model of the PFD and pump (`doc/model.rst`) |
@@ -151,10 +155,11 @@ The search ends after 27 REF cycles, then the code is held, S1 closes and DONE r
 | cref | VCAL - VREF at the strobe with VCAL preset 250 mV off VHALF |
 | pfd, comparator | reset pulse (the longer zero-phase on-time of UPB and DN at the pins), skews of each branch against its copy, and hold of the PFD; comparator offset and decision time |
 | turn_on | each branch of the extracted core switched on alone after at least 200 ns off, OUT held at VDD/2: time from the pin edge to the last exit from 95 to 105 % of the settled current, the current at 1 to 10 ns and the charge lost at turn-on (Gear integration, because the trapezoidal rule made the current of the ideal OUT source ring) |
-| lock | pfd, extracted core, cal_route with S1 closed, loop_filter and the VCO's varactor at the best code: DIV's delay searched by secant steps on the net charge per cycle (OUT held at VDD/2) until it is within 1 fC, then a transient of the loaded filter whose 5 MHz ripple on VCTRL gives the reference spur, the on-times in lock, and .noise of the core split into flicker and white parts for the in-band noise estimate |
+| lock | pfd, extracted core, cal_route with S1 closed, loop_filter and the VCO's varactor at the best code: DIV's delay searched by secant steps on the net charge per cycle (OUT held at VDD/2) until it is within 1 fC, then a transient of the loaded filter whose 5 MHz ripple on VCTRL gives the reference spur, the on-times in lock, and .noise of the core split into flicker and white parts for the in-band noise estimate; the same with the default offset, its search started from the DC ratio, the other settings' lock points scaled from it, the charge a cycle that the offset adds when it comes on, and the charge of CAL's edge alone with the core's CAL falling mid-cycle |
+| offset_dc | DN current of the extracted core at each offset setting at VDD/2 and the default's at both window edges, and the offset while CAL is high |
 | cosim_smoke | ledtrim_cal alone through its d_cosim wrapper, with the comparator answers given by the deck |
 | phase (model) | the pump model's parameters from runs of the same circuit at the same corner (DC sweep, zero-phase cycles, on-times at the pins, forced pulses), then the model in Icarus through the phase schedule against the transistors |
-| loop | the loop filter and the capacitance at VCTRL measured at the corner, the pump model's parameters as in phase, six fractional words on the behavioural loop, the worst word again with an ideal pump, with the mismatch doubled and at the window edges |
+| loop | the loop filter and the capacitance at VCTRL measured at the corner, the pump model's parameters as in phase, six fractional words on the behavioural loop with the offset off and at the default, tones told from noise by a margin set from the noise and by both halves of the record, L(f) at 1, 10 and 100 kHz beside a linear loop, the worst word again with an ideal pump, with the mismatch doubled and at the window edges |
 | pump_noise | .noise of the extracted core with UP and DN on at VDD/2, and a check that a poly resistor makes its 4kTR of noise |
 | logic | the self-checking testbench of ledtrim_cal around the pump model, Ccal and a comparator model, and the reset test that fails on any unknown output, in Icarus |
 | flow | ledtrim_cal through the kit's stock OpenROAD flow for sky130_fd_sc_hd, timed at the slow and fast corners with a 5% derate |
