@@ -352,7 +352,7 @@ The drawn core was run in lock and read as netlists, layout script and waveforms
 Review of the loop figures and the offset mode
 ----------------------------------------------
 
-The loop bench's figures were read against an independent Python model of the same modulator and loop, which reproduced the bench's ideal-pump run, and rows 48 to 54 are what that showed. The offset mode that answers rows 49 and 50 was planned in ``offset_plan.rst`` and reviewed before its design by one reviewer with no part in it, against the specification and rows 48 to 54, with the plan's slices added by hand to copies of the CI decks of commit 2135351. Rows 55 to 61 are that review's faults. Figures marked "development run" come from ``signoff sim`` of one bench at one corner on the drawn core of the commit that adds the offset mode. The others name their run.
+The loop bench's figures were read against an independent Python model of the same modulator and loop, which reproduced the bench's ideal-pump run, and rows 48 to 54 are what that showed. The offset mode that answers rows 49 and 50 was planned in ``offset_plan.rst`` and reviewed before its design by one reviewer with no part in it, against the specification and rows 48 to 54, with the plan's slices added by hand to copies of the CI decks of commit 2135351. Rows 55 to 61 are that review's faults. "CI run" in these rows is the CI run of commit 55c6e37 on the drawn core with the offset mode. The others name their run.
 
 .. list-table::
    :header-rows: 1
@@ -369,31 +369,31 @@ The loop bench's figures were read against an independent Python model of the sa
      - high
      - The margin over the local floor comes from the statistics of noise alone and the number of lobes searched (1 % false alarm a record, 11.7 dB for 65,536 points), and a tone must also clear its own margin in each half of the record. A harmonic with no tone is reported as "no tone above" its resolution bound, never as a spur.
      - ``tests/test_spectrum.py`` (a known tone in known noise, 20 seeds each of noise shaped to the second and third order with no tone, two tones of unequal level in both orders, a short or garbled record), bench loop.
-     - The tests pass and no seed reports a tone. loop (development run at tt): 492.13 and 499.70 give no tone above -39.1 and -38.6 dBc, and the three near-integer words keep their tones.
+     - The tests pass and no seed reports a tone. loop (CI run, tt): 492.13 and 499.70 give no tone above -39.1 and -38.6 dBc, and the three near-integer words keep their tones.
    * - 49
      - The pump's in-band spurs were hidden behind the false tone: -52.85 dBc at 9.46 kHz (N = 480.0019), -54.0 at 19.5 kHz and -52.8 at 38.1 kHz at the time of the review, against -103, -101 and -87 dBc with the ideal pump, from the PFD's on-time shift near zero phase.
      - high
      - The finder reports them, and the offset mode moves the lock point away from zero phase.
      - Bench loop, every word with the offset off and at the default setting.
-     - loop (development run at tt): with the offset off -40.8 dBc at 9.46 kHz, -40.4 at 19.5 kHz and -39.7 at 38.1 kHz, each 31 to 34 dB clear of its margin; with the default offset no tone above -78.3, -67.0 and -56.6 dBc at those words.
+     - loop (CI run): at tt with the offset off -40.8 dBc at 9.46 kHz, -40.4 at 19.5 kHz and -39.7 at 38.1 kHz, each 31 to 34 dB clear of its margin, and -39.1 to -47.1 dBc over the corners; with the default offset no tone above -78.3, -67.0 and -56.6 dBc at those words at tt, and none above -56 dBc at any corner.
    * - 50
      - The loop locked 0.45 to 0.98 ns from zero phase, inside the MASH 1-1-1's excursion of up to 0.82 ns, and with the short reset pulse it now locks 0.08 to 0.38 ns away.
      - high
      - Offset mode: OFFSET[1:0] switches in DN slices that conduct with the DN switch once CAL is low, so REF leads by 1.8 to 2.4 ns at the default setting.
      - Bench lock, row lock_point_offset (at least 1.2 ns) and every setting printed (the others scaled from the default by their DC ratios); bench offset_dc.
-     - lock (development runs): default 1.78 ns at tt, 2.39 at slow and 1.87 at fast; settings 10 and 11 2.56 and 4.05 ns at tt. The model's lock point at the default is 1.91 ns at tt (loop).
+     - lock (CI run): default 1.78 ns at tt, 2.39 at slow, 1.87 at fast, 2.56 at sf and 2.63 at fs, met; settings 10 and 11 2.58 and 4.09 ns at tt, scaled (2.56 and 4.05 ns by searches of their own in a development run). The model's lock point at the default is 1.91 ns at tt (loop).
    * - 51
      - The folded-noise figure misled: in-band noise of -98.3, -100.8 and -94.9 dBc/Hz at 1, 10 and 100 kHz with the model pump, -130.5, -130.5 and -97.1 with the ideal pump, -139.6 at 10 kHz for a linear loop, and folding 30 to 39 dB under the pump's own device noise.
      - medium
      - The loop bench prints L(f) at 1, 10 and 100 kHz for the model pump with the offset off and on, the ideal pump and a linear loop driven by the MASH alone, and the datasheet gives them beside the lock bench's device-noise estimate.
      - ``tests/test_spectrum.py`` and ``tests/test_loop.py`` (white noise of known density within 0.5 dB, the linear loop against a hand calculation), bench loop.
-     - loop (development run at tt): -120.5, -121.4 and -96.4 dBc/Hz with the default offset, -97.9, -96.1 and -91.6 with it off, -130.4, -130.2 and -96.3 with the ideal pump, -177.8, -137.7 and -96.6 for the linear loop. The linear figure at 10 kHz is 1.9 dB above the review's -139.6; a bit-exact copy of the MASH with no loop reads -137.8 against -137.9 from the formula, so the formula stands.
+     - loop (CI run, tt): -120.5, -121.5 and -96.4 dBc/Hz with the default offset, -97.9, -96.1 and -91.6 with it off, -130.4, -130.2 and -96.3 with the ideal pump, -177.8, -137.7 and -96.6 for the linear loop. lock: the pump's device noise at 100 kHz is -82.8 dBc/Hz with the offset off and -79.1 with it on (estimates). The linear figure at 10 kHz is 1.9 dB above the review's -139.6; a bit-exact copy of the MASH with no loop reads -137.8 against -137.9 from the formula, so the formula stands.
    * - 52
      - The PFD timing (S, tau and k of each branch) is fitted through on-times at 30 ps, 300 ps and 3 ns, so model_agreement checks an interpolation, while the phase bench said that no parameter run is at a nonzero phase error.
      - medium
      - ``doc/model.rst`` and the phase bench say what each parameter is fitted to, and the phase bench prints a leave-one-out check of the timing fit.
      - Bench phase, figures timing_leave_one_out_ps and timing_leave_one_out_fc; ``tests/test_pump_model.py``.
-     - phase (development run at tt): worst miss 12.6 ps, 0.32 fC, the 3 ns point predicted from 30 and 300 ps.
+     - phase (CI run): worst miss 12.2 ps (0.31 fC) at tt and 23.6 ps (0.60 fC) at fs, each the 3 ns point predicted from 30 and 300 ps; model_agreement 1.2 to 3.8 %, met.
    * - 53
      - The model subtracted each branch's carry-over from its own cycle, although the fitted charge already leaves it out, so its gain was 0.9 % low on UP and 0.44 % low on DN.
      - medium
@@ -405,37 +405,37 @@ The loop bench's figures were read against an independent Python model of the sa
      - low
      - The DC rows and UP's charge, gain, excess, carry and level are set to DN's value plus twice the difference.
      - ``tests/test_pump_model.py``, bench loop figure spur_doubled_dbc.
-     - loop (development run at tt): with the default offset the lock point moves from 1.91 to 2.01 ns with the mismatch doubled.
+     - loop (CI run, tt): with the default offset the lock point moves from 1.91 to 2.01 ns with the mismatch doubled.
    * - 55
      - With the plan's slices the reference spur at the default setting was -47.2 dBc at tt, -37.0 at slow and -32.5 at fast.
      - high
      - The slices' own cascodes, whose nodes have no boost and trailed each pulse, were removed, and their drains go straight to OUT.
      - Bench lock, row reference_spur_offset (at most -45 dBc).
-     - lock (development runs): -64.2 dBc at tt, -37.2 at slow and -34.2 at fast, so the row stays open with four attempts (``failures/offset-spur.rst``).
+     - lock (CI run): -62.5 dBc at tt, -37.4 at slow, -34.1 at fast, -38.5 at sf and -30.5 at fs, so the row stays open with four attempts (``failures/offset-spur.rst``).
    * - 56
      - CAL falls on the REF edge that raises PFD_EN, and every cycle then carries the offset's charge (39 fC at tt) until the loop has moved, against 20.5 fC for the modulator's worst cycle in lock. The plan's check compared cycles that all carry the offset.
      - high
      - Row offset_onset holds the charge a cycle that the offset adds when it comes on to 20.5 fC. The lock bench also prints the charge that CAL's edge alone puts into the filter.
      - Bench lock, row offset_onset and figure mode_change_kick_fc.
-     - lock (development runs): 43.1 fC at tt, 56.5 at slow and 40.7 at fast, so the row stays open; an RC ramp on the slices' gates stepped by 17 fC in one cycle on the schematic (``failures/offset-onset.rst``). CAL's edge alone puts -6.4 fC into the filter at tt.
+     - lock (CI run): 44.4 fC at tt, 57.3 at slow, 40.6 at fast, 58.8 at sf and 55.2 at fs, so the row stays open; an RC ramp on the slices' gates stepped by 17 fC in one cycle on the schematic (``failures/offset-onset.rst``). CAL's edge alone puts -5.4 to -8.3 fC into the filter.
    * - 57
      - The plan's slices added 0.36 to 0.39 of DN at the default, not 0.5: the enables dropped 3.6 to 7.6 mV and SN rose 2.2 to 4.4 mV. Setting 01 locked at 0.85 ns, inside the modulator's excursion.
      - medium
      - Slices of 4 and 6 fingers with the default at 01, the smallest setting. The lock bench starts its search from the DC ratio.
      - Bench offset_dc (ratios at VDD/2 and at both window edges), bench lock.
-     - offset_dc (development runs): ratios 0.43, 0.63 and 1.01 at tt; 0.41 at slow, 0.40 at 0.4 V and 0.43 at VDD - 0.4 V. lock: the first search run at the DC estimate landed within 0.22 fC at tt.
+     - offset_dc (CI run): shares 0.43, 0.63 and 1.01 at tt, 0.40 to 0.43 at the default over the corners, 0.39 to 0.45 at the window edges; offset_in_calibration at most 0.0004 uA, met. lock: the default's first search run at the DC estimate landed within 1 fC at tt.
    * - 58
      - The model's DC ratio put the offset charge 9.5 % low at fast, 0.15 ns of lead.
      - medium
      - The datasheet gives the model's lock point beside the lock bench's. A fit from a transient is not built.
      - Benches loop and lock.
-     - At tt the model locks at 1.91 ns and the transistors at 1.78 ns (development runs).
+     - At tt the model locks at 1.91 ns and the transistors at 1.78 ns, at fs 2.68 and 2.63 ns (CI run).
    * - 59
      - The new loads with the offset off moved the forced-pulse charge by about 0.39 fC a pulse at fast, against 0.0002 uA of margin left on pulse_error_code0.
      - medium
      - The CALB switch sits next to SN, so that only its drain junction loads SN during calibration, and forced_pulse was rerun at fast first.
      - Bench forced_pulse, rows calibration_pulse_error and pulse_error_code0, 8 and 15.
-     - forced_pulse (development run at fast): code 0 0.0468 uA (0.0498 before), the best code 0.0636, codes 8 and 15 0.0624 and 0.0804 uA, each a little better than before.
+     - forced_pulse (CI run): at fast code 0 0.0468 uA (0.0498 before), the best code 0.0636, codes 8 and 15 0.0624 and 0.0804 uA, each a little better than before; met at the other corners.
    * - 60
      - The lock bench would add about 3 CPU-minutes a corner and bring CI to 196 to 200 CPU-minutes.
      - low

@@ -8,7 +8,7 @@ Figures marked "estimate" are hand calculations from the figures of the CI run n
 The design
 ----------
 
-The plan below is the one after its review (last section). The first version had slices of 2 and 4 fingers with the default at setting 10, so its smallest lead sat inside the modulator's excursion.
+The plan below is the one after its review (last section) and after the first lock runs of the drawn slices. The first version had slices of 2 and 4 fingers with the default at setting 10, so its smallest lead sat inside the modulator's excursion.
 
 1. Slices. A new leaf, ``offset_dac``, holds two DN slices built of the DN source's own unit finger (nfet 6/1.2 um, gate VBN). Slice A (OFFSET0) has 4 fingers and slice B (OFFSET1) has 6, against 8 in the DN source. Their drains go straight to OUT, with no cascode. The first version gave each slice its own cascode on VCN, and the reference spur with the offset on showed why that fails: a cascode node without a boost keeps its cascode conducting for the whole period after each pulse (``failures/offset-spur.rst``). Without a cascode the slice's current moves by a few percent over the VCTRL window, which only moves the lock point. The slices do not share XN, so that the DN cascode keeps its current, its headroom (row stack_margin) and its turn-on with the offset off or on.
 2. Gating by the PFD. The source of each slice returns to SN, the DN branch's switched node, through two series enable switches. The slices therefore conduct exactly while the DN switch is on, and the DN clamp cuts them off with the branch. No new load is put on the DN or DNB lines.
@@ -19,7 +19,7 @@ The plan below is the one after its review (last section). The first version had
 Lock point
 ----------
 
-With the offset at a fraction r of the DN current and the reset overlap t_DN, the net charge per cycle is zero where UP alone delivers r I t_DN, so the lead grows by about r t_DN from the lock point with the offset off. The first version's estimate, from the lock bench's DN on-time in lock and its lock point, with r at the finger ratio (1/4, 1/2 and 3/4), is below. The review measured r at 0.36 to 0.39 for 4 fingers, because the enables and the shared DN switch drop a few millivolts, so the slices were rescaled (review row 3). The measured lock points are in the datasheet.
+With the offset at a fraction r of the DN current and the reset overlap t_DN, the net charge per cycle is zero where UP alone delivers r I t_DN, so the lead grows by about r t_DN from the lock point with the offset off. The first version's estimate, from the lock bench's DN on-time in lock and its lock point, with r at the finger ratio (1/4, 1/2 and 3/4), is below. The review measured r at 0.36 to 0.39 for 4 fingers, because the enables and the shared DN switch drop a few millivolts, so the slices were rescaled (the review's third fault below). The measured lock points are in the datasheet.
 
 .. list-table::
    :header-rows: 1

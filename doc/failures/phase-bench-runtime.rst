@@ -26,3 +26,11 @@ The bench now works as follows (development runs at tt, extracted core):
 - The pfd bench's lead runs stop 10 ns after their last edge instead of at 130 ns, and the comparator's offset bisection takes ten steps of at most 0.2 ns to a resolution of 39 uV. Their figures at tt are unchanged (the comparator's 3 sigma offset is 6.1003 mV either way).
 
 The CI run of commit e484a79 took 167.3 CPU-minutes and 29.6 minutes on 8 cores, with every phase row met at every corner (model_agreement at most 3.9 %, phase_zero_repeat at most 0.0012 fC).
+
+The offset mode put the budget over again. The CI run of commit 56124ea took 205.0 CPU-minutes and 37.2 minutes: the lock bench grew from about 11 to 24 minutes of folder time with the default's search, its loaded ripple and the charge of CAL's edge, the loop bench runs twelve words instead of six, and bench offset_dc and its planted fault came in. The lock bench's transients were then cut (development runs at tt against the runs of that commit):
+
+- The offset-off search takes its second run one step along the nominal 25 uA slope from the first, instead of at a fixed 0.5 ns, so it usually ends after two runs.
+- Search runs take steps of at most 1 ns instead of 0.2 ns and ripple runs 0.5 ns, and both run at reltol 3e-4 instead of 1e-4. A search run's charge moved by at most 0.034 fC against a tolerance of 1 fC, the ripple with the offset off by 0.13 %, and the ripple with the default offset, at -63 dBc, by 0.3 dB.
+- The pfd bench's lead runs take steps of at most 10 ps instead of 5 ps, which moved the printed widths at tt by at most 0.4 ps and saved an eighth of the bench.
+
+A grid of 5 ps instead of 4 ps in the phase bench's main transient saved nothing (157,372 time points against 159,610 and the same transient time at tt), because the pacer and reltol set the step, so the grid stays at 4 ps.

@@ -19,53 +19,58 @@ Ledtrim is a phase-frequency detector and charge-pump macro on SKY130 (sky130A, 
 
 ## Results
 
-Every figure below comes from the CI run of commit e484a79 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons and recorded attempts.
+Every figure below comes from the CI run of commit 55c6e37 (`signoff run signoff/ledtrim.toml` and `signoff run signoff/ledtrim_core.toml` on a clean clone), as the worst over the five corners of the specification (tt, slow, fast, sf, fs) and, where the row asks, over -40, 27 and 125 C. The drawn core ledtrim_core is simulated extracted (Magic, capacitance only, parallel fingers merged) in every bench, and every other block from its schematic. The model and loop rows come from the real-number model, with its parameters taken from runs of the extracted core at the same corner. The datasheet (`doc/datasheet.rst`) gives every row with its source, the curves and the loop's figures. Rows that are not met stand in `signoff/pending` with their reasons and recorded attempts.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | mismatch_window | at most 0.8 uA | 0.392 uA | fast, -40 C | extracted | met |
-| mismatch_trimmed_mid | at most 0.3 uA | 0.147 uA | tt, sample 4 | extracted | met |
-| mismatch_untrimmed_mid | printed (3 sigma) | -1.09 to +1.37 uA | tt, 30 seeds | extracted | printed |
+| mismatch_trimmed_mid | at most 0.3 uA | 0.214 uA | tt, sample 15 | extracted | met |
+| mismatch_untrimmed_mid | printed (3 sigma) | -1.36 to +1.56 uA | tt, 30 seeds | extracted | printed |
 | pump_current | at most 8% | 3.1% | fast, 125 C | extracted | met |
 | charge_linearity | at most 10% | 5.8% | slow | extracted | met |
-| model_agreement | at most 5% | 3.91% (1.1 to 2.7% elsewhere) | tt | model against extracted | met |
+| model_agreement | at most 5% | 3.81% (1.2 to 2.6% elsewhere) | tt | model against extracted | met |
 | power | at most 360 uW | 221 uW | tt | extracted, with the logic | met |
-| function_typical | at most 10% | 0.05% | tt | extracted, with the logic | met |
-| calibration_cycles, calibration_code, function_corners, mismatch_window_calibrated | 64, 1 LSB, 10%, 0.8 uA | 27 cycles, 1 LSB (0 at the other corners), 1.54%, 0.321 uA | slow | extracted, with the logic | met |
+| function_typical | at most 10% | 0.12% | tt | extracted, with the logic | met |
+| calibration_cycles, calibration_code, function_corners, mismatch_window_calibrated | 64, 1 LSB, 10%, 0.8 uA | 27 cycles, 1 LSB (0 at the other corners), 1.78%, 0.321 uA | slow | extracted, with the logic | met |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic in Icarus | met |
 | logic_routing, logic_setup, logic_hold | 0, 0 ns, 0 ns | 0, 58.2 ns, 0.097 ns | | sky130_fd_sc_hd flow | met |
+| fractional_spur (stretch) | at most -53 dBc | no tone above -36.7 dBc (default offset, near 2 MHz, where the ideal pump gives the same bound); with the offset off, tones of -39.1 to -47.1 dBc | slow | model | printed |
 | up_turn_on (own) | at most 4 ns | 5.19 ns (4.17 to 5.19) | sf | extracted, transient | pending |
-| dn_turn_on (own) | at most 4 ns | 2.43 ns | fs | extracted, transient | met |
+| dn_turn_on (own) | at most 4 ns | 2.50 ns | fs | extracted, transient | met |
 | reset_pulse (own) | at most 6 ns | 5.83 ns (3.40 at fast) | slow | schematic, transient | met |
-| reference_spur (own) | at most -45 dBc | -32.5 dBc (-40.8 at best) | slow | extracted, transient in lock | pending |
+| reference_spur (own) | at most -45 dBc | -33.6 dBc (-40.8 at best) | slow | extracted, transient in lock | pending |
 | pump_inband_noise (own) | at most -80 dBc/Hz | -81.0 dBc/Hz | sf | extracted, .noise estimate | met |
-| calibration_pulse_error (own) | at most 0.05 uA | 0.066 uA (0.005 to 0.020 elsewhere) | fast | extracted | pending |
-| pulse_error_code0 (own) | at most 0.05 uA | 0.0498 uA | fast | extracted | met |
-| pulse_error_code8, _code15 (own) | at most 0.05 uA | 0.065, 0.084 uA | fast | extracted | pending |
+| lock_point_offset (own) | at least 1.2 ns | 1.78 ns (to 2.63 ns) | tt | extracted, transient | met |
+| reference_spur_offset (own) | at most -45 dBc | -30.5 dBc (-62.5 at tt) | fs | extracted, transient in lock | pending |
+| offset_onset (own) | at most 20.5 fC | 58.8 fC (40.6 at best) | sf | extracted, transient | pending |
+| offset_in_calibration (own) | at most 0.01 uA | 0.0004 uA | fast | extracted | met |
+| calibration_pulse_error (own) | at most 0.05 uA | 0.064 uA (0.004 to 0.020 elsewhere) | fast | extracted | pending |
+| pulse_error_code0 (own) | at most 0.05 uA | 0.0468 uA | fast | extracted | met |
+| pulse_error_code8, _code15 (own) | at most 0.05 uA | 0.062, 0.080 uA | fast | extracted | pending |
 | stack_margin (own) | at least 40 mV | 40.05 mV | slow, 125 C | schematic leaves | met |
 
-The project's own rows for the plan's budgets and the review's repairs (stack margins, DAC, S1, comparator, reference, co-simulation, forced pulses, pump noise) are all in the datasheet. The reference spur is measured on transistors in lock (bench lock) and is set by the pump's cascode tails, so it must be fixed in the pump: a further pole in the filter can't take 40 dB off a 5 MHz spur without a pole below the loop bandwidth.
+The project's own rows for the plan's budgets and the review's repairs (stack margins, DAC, S1, comparator, reference, co-simulation, forced pulses, pump noise, offset mode) are all in the datasheet. The reference spur is measured on transistors in lock (bench lock) and is set by the pump's cascode tails, so it must be fixed in the pump: a further pole in the filter can't take 40 dB off a 5 MHz spur without a pole below the loop bandwidth. With the default offset the loop's in-band noise at 10 kHz falls by 18 to 37 dB over the corners (bench loop, model), and the pump's own device noise, -79 to -77 dBc/Hz at 100 kHz (bench lock, .noise estimate), is the larger part in band.
 
 ### Drawn core
 
 ![ledtrim_core layout](doc/img/ledtrim_core_layout.png)
 
-ledtrim_core is one Magic cell of 209.2 x 222.3 um (46,511 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 6,908 fF of wiring capacitance (figure ledtrim_core.wiring_fF of the CI run), with 64 fF on XP and 35 fF on XN. The picture is made by `make layout-picture` from the GDS of `make layout`.
+ledtrim_core is one Magic cell of 211.6 x 230.1 um (48,695 um2), drawn by `layout/ledtrim_core.tcl` (`doc/layout.rst`). Its extraction holds 7,068 fF of wiring capacitance (figure ledtrim_core.wiring_fF of the CI run), with 64 fF on XP, 35 fF on XN and 32 fF on SN. The picture is made by `make layout-picture` from the GDS of `make layout`.
 
 ### CI time
 
-The CI run of commit e484a79 on a clean clone with an empty HOME passed make test (8420 logic checks, 196 Python tests), left signoff/ledtrim.toml OPEN with exactly the five pending rows failing and all four planted faults caught, and passed signoff/ledtrim_core.toml. It took 29.6 minutes on 8 cores and 167.3 CPU-minutes (user and system time of .ci/run under /usr/bin/time), within the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes. The table gives the time of the longest benches from the first and last file times of their run folders (one ngspice thread a run), which counts a bench's waiting as well.
+The CI run of commit 55c6e37 on a clean clone with an empty HOME passed make test (8420 logic checks, 242 Python tests), left signoff/ledtrim.toml OPEN with exactly the seven pending rows failing and all five planted faults caught, and passed signoff/ledtrim_core.toml. It took 34.8 minutes on 8 cores and 199.3 CPU-minutes (user and system time of .ci/run under /usr/bin/time), within the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes, but with less than one minute to spare. The run before it, of commit 56124ea, took 205.0 CPU-minutes, and the lock and pfd benches were cut for this one (`doc/failures/phase-bench-runtime.rst`). The table gives the time of the longest benches from the first and last file times of their run folders (one ngspice thread a run), which counts a bench's waiting as well.
 
 | Bench | Runs | CPU-minutes (about) | What takes the time |
 |---|---|---|---|
-| phase | 5 | 82 | the transient of 72 cycles at reltol 5e-5 with 4 ps steps near every edge (10 to 11 minutes a corner in this run) and the model's parameter runs (about 6), which the loop bench shares |
-| top | 5 | 21 | calibration and locked cycles of the whole circuit with the logic |
-| loop | 5 | 17 | folder time, mostly waiting for the phase bench's parameter runs; its own runs take about 2 minutes a corner |
-| lock | 5 | 11 | three search transients and the loaded ripple transient |
-| the rest | | | the other benches, the four faults, the builds and make test |
+| phase | 5 | 86 | the transient of 72 cycles at reltol 5e-5 with 4 ps steps near every edge (about 11 minutes a corner) and the model's parameter runs (about 6), which the loop bench shares |
+| loop | 5 | 21 | folder time, partly waiting for the phase bench's parameter runs; its own twenty loop runs take about 4 minutes a corner |
+| top | 5 | 20 | calibration and locked cycles of the whole circuit with the logic |
+| lock | 5 | 14 | the offset-off search and ripple, the default offset's search and ripple, the DC and .noise runs |
+| pump_dc | 5 | 14 | the DC sweeps at three temperatures and 30 mismatch samples at tt |
+| the rest | | | the other benches, the five faults (reset_delay_long alone about 8 minutes of folder time), the builds and make test |
 
-The previous run, of commit 0689c62, took 318.7 CPU-minutes; `doc/failures/phase-bench-runtime.rst` gives what changed and the accuracy checks behind it.
-
+The next levers, if the budget needs them, are the model's parameter runs (about 6 minutes a corner) and the pfd bench under the planted long reset delay.
 
 ## Quick start
 
