@@ -8,4 +8,4 @@ With the offset on, the net charge of a cycle is still zero in lock, but it is n
 3. The slices' drains on XN through two more enables, so that the DN cascode and its boost serve them too (schematic core, hand deck of the lock bench's search at fast): the 5 MHz current of a cycle rose from 165 nA (attempt 2 on the same schematic) to 225 nA, because the slices' drains add about 25 fF to XN and the boost, sized for XN alone, no longer lifts it past cut-off.
 4. The slices' drains straight on OUT, with no cascode and no cascode node (schematic core, same deck): 123 nA at fast, and at tt and slow 23.5 and 32.5 nA against 70.2 and 50.1 nA with attempt 2. Drawn and extracted (lock bench, development runs): -64.2 dBc at tt, -37.2 at slow and -34.2 at fast.
 
-Attempt 4 is the design. At slow and fast the row still misses, and so does reference_spur with the offset off, by about the same margin at slow. What remains at fast is the dipole of the lead itself and the tails of the main branches' cascode nodes, which the boost capacitors set (``lock-spur.rst``).
+Attempt 4 is the design. In the CI run of commit 55c6e37 it gave -62.5 dBc at tt, -37.4 at slow, -34.1 at fast, -38.5 at sf and -30.5 at fs, so the row still misses at four corners, and reference_spur with the offset off misses by about the same margin at slow and sf. What remains at fast is the dipole of the lead itself and the tails of the main branches' cascode nodes, which the boost capacitors set (``lock-spur.rst``).
