@@ -160,18 +160,13 @@ def offset_ratios(corner, folder, code):
     lines += [decks.buffered(pin.lower(), pin, level) for pin, level in decks.code_levels(code).items()]
     lines += [decks.buffered(pin.lower(), pin, "0") for pin in decks.OFFSET]
     lines.append("vhold OUT 0 dc {vdd/2}\n")
-    control = [".control", "save i(vhold)"]
-    for setting in range(4):
-        control += [f"alter v{pin.lower()} dc = {level}" for pin, level in decks.offset_levels(setting, corner.vdd).items()]
-        control += ["op", "let dn_current = -i(vhold) * 1e6", f"echo \"dn{setting}_ua = $&dn_current\""]
-    control += [".endc", ".end"]
+    control = [".control", "save i(vhold)"] + decks.offset_sweep(corner.vdd) + [".endc", ".end"]
     deck = "* DN current at each offset setting\n" + corner.preamble() + "".join(lines) + "\n".join(control) + "\n"
     found, _ = spice.run(folder, "offset_ratios", deck)
-    currents = [found.get(f"dn{setting}_ua") for setting in range(4)]
-    if None in currents or not currents[0] > 0:
-        raise MeasureError(f"the offset DC run printed DN currents {currents}")
-    spice.log("DN at VDD/2: " + ", ".join(f"setting {setting} {current:.3f} uA" for setting, current in enumerate(currents)))
-    return {setting: currents[setting] / currents[0] - 1 for setting in (1, 2, 3)}
+    ratios = decks.offset_ratios(found)
+    spice.log("DN at VDD/2: " + ", ".join(f"setting {setting} {found[f'dn_setting{setting}'] * 1e6:.3f} uA"
+                                          for setting in range(4)))
+    return ratios
 
 
 def noise(corner, folder, offset=0):

@@ -54,6 +54,29 @@ def offset_levels(setting, vdd="{vdd}"):
     return {pin: (vdd if setting >> bit & 1 else "0") for bit, pin in enumerate(OFFSET)}
 
 
+def offset_sweep(vdd, source=lambda pin: f"v{pin.lower()}"):
+    """Control lines that print dn_setting0..3, DN's current out of OUT held on vhold at each offset setting.
+
+    source(pin) names the voltage source that sets an OFFSET pin; DN must be
+    on, UP off and CAL low.
+    """
+    lines = []
+    for setting in range(4):
+        lines += [f"alter {source(pin)} dc = {level}" for pin, level in offset_levels(setting, vdd).items()]
+        lines += ["op", "let dn_setting = -i(vhold)", f"echo \"dn_setting{setting} = $&dn_setting\""]
+    return lines
+
+
+def offset_ratios(found):
+    """DN's current at settings 1 to 3 over its current with the offset off, less one, from offset_sweep's figures."""
+    currents = [found.get(f"dn_setting{setting}") for setting in range(4)]
+    if None in currents:
+        raise measure.MeasureError(f"the offset sweep printed DN currents {currents}")
+    if not currents[0] > 0:
+        raise measure.MeasureError(f"DN's current with the offset off reads {currents[0]:.4g} A")
+    return {setting: currents[setting] / currents[0] - 1 for setting in (1, 2, 3)}
+
+
 def core(cal="CAL"):
     """The ledtrim_core instance of the command benches, its CAL pin on the named node."""
     return CORE.format(cal=cal)

@@ -161,7 +161,6 @@ def step_across(time, value, edge, guard):
     return measure.sample(time, value, edge + guard) - measure.sample(time, value, edge - guard)
 
 
-
 def scaled_lead(lead_off, lead, ratio, other):
     """Lock point of another offset setting, the lead that an offset of ratio adds scaled to the other ratio."""
     if not ratio > 0 or not other > 0:

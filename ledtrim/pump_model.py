@@ -114,14 +114,11 @@ def dc_tables(corner, folder, code):
                                  "echo \"up_cal = $&sliced\""]
 
     # DN alone at each offset setting, CAL low
-    control += [f"alter vcal dc = 0"] + branches(0, 1)
-    for setting in range(4):
-        control += [f"alter v{pin.lower()} dc = {level}" for pin, level in decks.offset_levels(setting, corner.vdd).items()]
-        control += ["op", f"let dn_setting = -i(vhold)", f"echo \"dn_setting{setting} = $&dn_setting\""]
+    control += ["alter vcal dc = 0"] + branches(0, 1) + decks.offset_sweep(corner.vdd)
     control += [".endc", ".end"]
     deck = "* pump model DC tables\n" + corner.preamble() + "".join(lines) + "\n".join(control) + "\n"
     found, _ = spice.run(folder, "model_dc", deck)
-    for name in ("up_mid", "up_stepped", "up_cal") + tuple(f"dn_setting{setting}" for setting in range(4)):
+    for name in ("up_mid", "up_stepped", "up_cal"):
         if name not in found:
             raise MeasureError(f"model DC run printed no {name}")
 
@@ -133,10 +130,7 @@ def dc_tables(corner, folder, code):
         raise MeasureError("the UP and DN sweeps do not share their voltages")
     lsb = (found["up_stepped"] - found["up_mid"]) * (1 if neighbour > code else -1)
     half = found["up_mid"] - found["up_cal"]
-    if not found["dn_setting0"] > 0:
-        raise MeasureError(f"DN's current with the offset off reads {found['dn_setting0']:.4g} A")
-    ratios = {name: found[f"dn_setting{setting}"] / found["dn_setting0"] - 1
-              for setting, name in enumerate(OFFSET_RATIOS, start=1)}
+    ratios = {f"offset_ratio_{setting}": ratio for setting, ratio in decks.offset_ratios(found).items()}
     return {"volts": tables["up"][0], "up": tables["up"][1], "dn": tables["dn"][1], "lsb": lsb, "half": half} | ratios
 
 

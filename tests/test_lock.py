@@ -204,3 +204,20 @@ def test_scaled_lead():
     assert lock.scaled_lead(0.1e-9, 1.8e-9, 0.6, 0.4) == pytest.approx(0.1e-9 + 1.7e-9 * 0.4 / 0.6)
     with pytest.raises(MeasureError):
         lock.scaled_lead(0.1e-9, 1.8e-9, 0.0, 0.6)
+
+
+def test_offset_ratios_of_a_sweep():
+    from ledtrim import decks
+    found = {"dn_setting0": 25e-6, "dn_setting1": 35e-6, "dn_setting2": 40e-6, "dn_setting3": 50e-6}
+    assert decks.offset_ratios(found) == pytest.approx({1: 0.4, 2: 0.6, 3: 1.0})
+    lines = decks.offset_sweep("1.8")
+    assert lines.count("op") == 4
+    assert "alter voffset1 dc = 1.8" in lines and "echo \"dn_setting3 = $&dn_setting\"" in lines
+
+
+def test_offset_ratios_of_a_missing_or_dead_sweep_fail():
+    from ledtrim import decks
+    with pytest.raises(MeasureError):
+        decks.offset_ratios({"dn_setting0": 25e-6, "dn_setting1": 35e-6, "dn_setting2": 40e-6})
+    with pytest.raises(MeasureError):
+        decks.offset_ratios({"dn_setting0": 0.0, "dn_setting1": 1e-6, "dn_setting2": 1e-6, "dn_setting3": 1e-6})
