@@ -59,7 +59,7 @@ ledtrim_core is one Magic cell of 211.6 x 230.1 um (48,695 um2), drawn by `layou
 
 ### CI time
 
-The CI run of commit 55c6e37 on a clean clone with an empty HOME passed make test (8420 logic checks, 242 Python tests), left signoff/ledtrim.toml OPEN with exactly the seven pending rows failing and all five planted faults caught, and passed signoff/ledtrim_core.toml. It took 34.8 minutes on 8 cores and 199.3 CPU-minutes (user and system time of .ci/run under /usr/bin/time), within the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes, but with less than one minute to spare. The run before it, of commit 56124ea, took 205.0 CPU-minutes, and the lock and pfd benches were cut for this one (`doc/failures/phase-bench-runtime.rst`). The table gives the time of the longest benches from the first and last file times of their run folders (one ngspice thread a run), which counts a bench's waiting as well.
+The CI run of commit 55c6e37 on a clean clone with an empty HOME passed make test (8420 logic checks, 242 Python tests), left signoff/ledtrim.toml OPEN with exactly the seven pending rows failing and all five planted faults caught, and passed signoff/ledtrim_core.toml. It took 34.8 minutes on 8 cores and 199.3 CPU-minutes (user and system time of .ci/run under /usr/bin/time), within the 200 CPU-minutes that keep a 2-core machine within CI's 120 minutes, but with less than one minute to spare. The run before it, of commit 56124ea, took 205.0 CPU-minutes, and the lock and pfd benches were cut for this one (`doc/failures/phase-bench-runtime.rst`). The CI run of commit 791fc3b, whose only change is a shared offset sweep, was green too but took 36.3 minutes and 220.0 CPU-minutes: every bench ran slower on the same host (the phase bench's main transient 735 to 822 s a corner against 646 s at tt before), so the budget is not met with any margin and the whole run needs about 25 CPU-minutes more cut. The table gives the time of the longest benches from the first and last file times of their run folders (one ngspice thread a run), which counts a bench's waiting as well.
 
 | Bench | Runs | CPU-minutes (about) | What takes the time |
 |---|---|---|---|
